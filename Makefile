@@ -1,0 +1,26 @@
+CONFIG := signoff/channel.toml
+CORNER ?= tt
+BENCHES := step gain level wake threshold supply loops function noise
+
+.PHONY: test pytest signoff pending op-table $(BENCHES)
+
+test: pytest pending signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+# every configuration; a run that ends in FAIL or ERROR exits non-zero
+signoff:
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+# one bench at one corner, e.g. make step CORNER=ss_cold
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+op-table:
+	python3 tools/op_table.py --config $(CONFIG) --output doc/operating_point.rst

@@ -1,0 +1,44 @@
+gain: settled response of diff and pr to a 2% pixel step, level control closed
+.param iph={iph}
+
+* TIMING
+* Settling scales with 1/iph (170 us at 10 pA). The run is repeated without the step
+* and the two are subtracted, so the leakage drift of diff drops out.
+.param t_rel=10u t_step=40u t_settle={max(100u, 1m*1e-11/iph)}
+.param t_meas={t_step+t_settle} t_end={t_step+t_settle+2u}
+.param step_on=1
+
+Vdd vdd 0 {vdd}
+Vstim stim 0 pwl(0 {iph} {t_step} {iph} {t_step+1u} {iph*(1+0.02*step_on)})
+Vstim_rep stim_rep 0 {iph}
+Ven en_src 0 {vdd}
+Vrst rst_init 0 pwl(0 {vdd} {t_rel} {vdd} {t_rel+5n} 0)
+.include benches/fixture.inc
+
+.tran 0.5u {t_end}
+.csparam t_before={t_step-1u}
+.csparam t_after={t_meas}
+.control
+run
+meas tran pr_before find v(xdut.pr) at=$&t_before
+meas tran pr_after find v(xdut.pr) at=$&t_after
+meas tran diff_after find v(xdut.diff) at=$&t_after
+meas tran diff_before find v(xdut.diff) at=$&t_before
+meas tran events_step max v(on) from=0 to=$&t_after
+alterparam step_on=0
+reset
+run
+meas tran diff_flat find v(xdut.diff) at=$&t_after
+meas tran events_flat max v(off) from=0 to=$&t_after
+let delta_pr = tran1.pr_after - tran1.pr_before
+let delta_diff = diff_flat - tran1.diff_after
+let gain_db = db(delta_diff/delta_pr)
+let pr_step_mv = 1000*delta_pr
+let diff_step_mv = 1000*delta_diff
+if (tran1.events_step < 0.9) & (events_flat < 0.9)
+  echo "gain_db = $&gain_db"
+end
+echo "pr_step_mv = $&pr_step_mv"
+echo "diff_step_mv = $&diff_step_mv"
+.endc
+.end

@@ -1,0 +1,28 @@
+* COMPARATOR
+.subckt comparator inp inn out hold vbp vdd vss
+
+* INPUT STAGE
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two bias units, 200 nA
+xinp1 first_inp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of two fingers, 50 um2 a side for offset
+xinn1 first_out inn tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of two fingers
+xinn2 first_out inn tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of two fingers
+xinp2 first_inp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of two fingers
+xmirror first_inp first_inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ large area, so its offset share stays small
+xsink first_out first_inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmirror
+
+* GAIN STAGE
+* xgain runs at the density of xmirror, so its trip point sits at the balanced first_out.
+xload second vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one bias unit, 100 nA
+xgain second first_out vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same size and current as xmirror
+
+* OUTPUT GATE
+* A static NOR, so out stays low during hold even when the bias is off and second floats.
+xnor_pa nor_mid second vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long to cut off-state leakage at ff hot
+xnor_pb out hold nor_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xnor_pa
+xnor_na out second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against leakage
+xnor_nb out hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against leakage
+
+cw_tail tail vss 1f $ schematic estimate
+cw_first_out first_out vss 1f $ schematic estimate
+cw_second second vss 1f $ schematic estimate
+.ends comparator

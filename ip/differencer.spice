@@ -1,0 +1,74 @@
+* AMPLIFIER
+* Five-transistor OTA with an lvt PMOS pair, output on the inn side so that fg rising pulls out down
+.subckt differencer_amp inn inp out vbp vdd vss
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two bias units, 200 nA
+xinp mirror inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide for weak inversion, long for gain
+xinn out inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xinp
+xmirror_low mirror_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ self-cascode lower half
+xmirror_high mirror mirror mirror_mid vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ self-cascode upper half, eight times the aspect
+xsink_low sink_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmirror_low
+xsink_high out mirror sink_mid vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmirror_high
+
+cw_tail tail vss 1f $ schematic estimate
+cw_mirror mirror vss 1f $ schematic estimate
+.ends differencer_amp
+
+* DIFFERENCER
+.subckt differencer a2 diff vref hold holdb sleep vbp vdd vss
+xamp fg vref diff vbp vdd vss differencer_amp
+
+* C1, eight units from a2
+xc1a fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF unit
+xc1b fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xc1c fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xc1d fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xc1e fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xc1f fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xc1g fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xc1h fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+
+* C2, one unit to diff
+xc2 fg diff sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+
+* RESET SWITCH AND DUMMY
+* The half of the switch on fg and its dummy sit in a p-well tied to vref (deep n-well), so the
+* junctions on fg see no reverse bias. On the substrate each leaks about 70 fA at ff, 70 C.
+* The half on diff keeps diff swings below vref off the junctions next to fg, and reset_mid is
+* clamped to vref while the switch is open.
+xreset_fg fg hold_fast reset_mid vref sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the dummy
+xdummy fg release fg vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.185 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ trimmed for pedestal
+xreset_diff reset_mid hold_late diff vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xreset_fg
+xclamp reset_mid release vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only holds reset_mid
+
+* RELEASE TIMING
+* xreset_fg opens on a sharp edge of its own, so its charge divides between fg and diff by their
+* capacitance at every corner and the amplifier has no time to take part of it back. release then
+* rises on one starved bias unit, some 20 ns later, so the dummy takes its charge from fg alone.
+xfast1_p fast1 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
+xfast1_n fast1 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
+xfast2_p fast2 fast1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
+xfast2_n fast2 fast1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
+xfast3_p hold_fast fast2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
+xfast3_n hold_fast fast2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
+
+* release is a NOR of hold and hold_fast with a starved pull-up
+xstarve starve vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one bias unit, conducts only while release rises
+xrelease_pa release_mid hold starve vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
+xrelease_pb release hold_fast release_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
+xrelease_na release hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
+xrelease_nb release hold_fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
+xlate_p hold_late release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
+xlate_n hold_late release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
+
+* SLEEP CLAMP
+xsleep diff sleep vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only holds diff
+
+cw_fg fg vss 1f $ schematic estimate
+cw_reset_mid reset_mid vss 0.5f $ schematic estimate
+cw_release release vss 1f $ schematic estimate
+cw_fast1 fast1 vss 0.5f $ schematic estimate
+cw_fast2 fast2 vss 0.5f $ schematic estimate
+cw_hold_fast hold_fast vss 1f $ schematic estimate
+cw_hold_late hold_late vss 1f $ schematic estimate
+cw_diff diff vss 2f $ schematic estimate
+.ends differencer

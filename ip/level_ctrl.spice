@@ -1,0 +1,23 @@
+.subckt level_ctrl pd_rep vldc1 vldc2 vodc1 vodc2 vbp_pr vbn_sf vbn_lc vdd vss
+
+* REPLICA CHAIN
+Xpr pd_rep amp_rep amp_rep pr_rep vbp_pr vbn_sf vdd vss photoreceptor
+Xa1 pr_rep a1_rep vldc1 vdd vss preamp
+Xa2 a1_rep a2_rep vldc2 vldc2 vss preamp
+
+* LEVEL LOOPS
+Xota1 vodc1 a1_rep vldc1 vbn_lc vdd vss lc_ota
+Xota2 vodc2 a2_rep vldc2 vbn_lc vdd vss lc_ota
+
+* LOOP COMPENSATION
+* The dominant pole sits on the replica outputs, not on vldc. The line is held by the sources of
+* two preamp inputs (about 70 kOhm), so a pole there would need some 40 pF.
+Xc1 a1_rep vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, phase margin near 50 deg with the mirror pole at 4 MHz
+Xc2 a2_rep vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, as Xc1
+
+Cw_pr_rep pr_rep vss 2f
+Cw_a1_rep a1_rep vss 3f
+Cw_a2_rep a2_rep vss 3f
+Cw_vldc1 vldc1 vss 10f
+Cw_vldc2 vldc2 vss 10f
+.ends level_ctrl
