@@ -2,12 +2,13 @@
 .subckt comparator inp inn out hold vbp vdd vss
 
 * INPUT STAGE
+* Pair fingers in the order inp, inn, inn, inp, in a well of their own on tail
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two bias units, 200 nA
 xinp1 first_inp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of two fingers, 50 um2 a side for offset
 xinn1 first_out inn tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of two fingers
 xinn2 first_out inn tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of two fingers
 xinp2 first_inp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of two fingers
-xmirror first_inp first_inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ large area, so its offset share stays small
+xmirror first_inp first_inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so low gm/Id and area keep its offset share small
 xsink first_out first_inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmirror
 
 * GAIN STAGE
@@ -23,6 +24,7 @@ xnor_na out second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 
 xnor_nb out hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against leakage
 
 cw_tail tail vss 1f $ schematic estimate
+cw_first_inp first_inp vss 1f $ schematic estimate
 cw_first_out first_out vss 1f $ schematic estimate
 cw_second second vss 1f $ schematic estimate
 .ends comparator

@@ -1,5 +1,5 @@
 * AMPLIFIER
-* Five-transistor OTA with an lvt PMOS pair, output on the inn side so that fg rising pulls out down
+* The output is on the inn side, so fg rising pulls out down.
 .subckt differencer_amp inn inp out vbp vdd vss
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two bias units, 200 nA
 xinp mirror inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide for weak inversion, long for gain
@@ -31,19 +31,18 @@ xc1h fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xc2 fg diff sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * RESET SWITCH AND DUMMY
-* The half of the switch on fg and its dummy sit in a p-well tied to vref (deep n-well), so the
-* junctions on fg see no reverse bias. On the substrate each leaks about 70 fA at ff, 70 C.
-* The half on diff keeps diff swings below vref off the junctions next to fg, and reset_mid is
-* clamped to vref while the switch is open.
+* xreset_fg and xdummy sit in a p-well tied to vref (deep n-well), because a junction on fg
+* leaks about 70 fA to the substrate at ff, 70 C. The switch is split at reset_mid, which is
+* clamped to vref while open, so that diff below vref never forward-biases the p-well next to fg.
 xreset_fg fg hold_fast reset_mid vref sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the dummy
-xdummy fg release fg vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.185 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ trimmed for pedestal
+xdummy fg release fg vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.185 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half of xreset_fg, length trimmed for pedestal
 xreset_diff reset_mid hold_late diff vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xreset_fg
 xclamp reset_mid release vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only holds reset_mid
 
 * RELEASE TIMING
-* xreset_fg opens on a sharp edge of its own, so its charge divides between fg and diff by their
-* capacitance at every corner and the amplifier has no time to take part of it back. release then
-* rises on one starved bias unit, some 20 ns later, so the dummy takes its charge from fg alone.
+* xreset_fg opens on an edge sharpened by three inverters, so its charge divides between fg and
+* diff by capacitance whatever the edge of holdb. release then rises on a starved pull-up some
+* tens of ns later, so the dummy takes its charge from fg alone and the pedestal tracks the corner.
 xfast1_p fast1 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
 xfast1_n fast1 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
 xfast2_p fast2 fast1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
@@ -51,7 +50,6 @@ xfast2_n fast2 fast1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.1
 xfast3_p hold_fast fast2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
 xfast3_n hold_fast fast2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
 
-* release is a NOR of hold and hold_fast with a starved pull-up
 xstarve starve vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one bias unit, conducts only while release rises
 xrelease_pa release_mid hold starve vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
 xrelease_pb release hold_fast release_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
@@ -64,6 +62,7 @@ xlate_n hold_late release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 a
 xsleep diff sleep vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only holds diff
 
 cw_fg fg vss 1f $ schematic estimate
+cw_starve starve vss 0.5f $ schematic estimate
 cw_reset_mid reset_mid vss 0.5f $ schematic estimate
 cw_release release vss 1f $ schematic estimate
 cw_fast1 fast1 vss 0.5f $ schematic estimate
