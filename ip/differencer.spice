@@ -13,9 +13,9 @@ cw_tail tail vss 1f $ schematic estimate
 cw_mirror mirror vss 1f $ schematic estimate
 .ends differencer_amp
 
-* DIFFERENCER
-.subckt differencer a2 diff vref hold holdb sleep vbp vdd vss
-xamp fg vref diff vbp vdd vss differencer_amp
+* CAPACITORS AND SWITCHES
+* Kept apart from the amplifier so that the loop bench can break the loop at fg.
+.subckt differencer_network a2 fg diff vref hold holdb sleep vbp vdd vss
 
 * C1, eight units from a2
 xc1a fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF unit
@@ -70,4 +70,10 @@ cw_fast2 fast2 vss 0.5f $ schematic estimate
 cw_hold_fast hold_fast vss 1f $ schematic estimate
 cw_hold_late hold_late vss 1f $ schematic estimate
 cw_diff diff vss 2f $ schematic estimate
+.ends differencer_network
+
+* DIFFERENCER
+.subckt differencer a2 diff vref hold holdb sleep vbp vdd vss
+xamp fg vref diff vbp vdd vss differencer_amp
+xnetwork a2 fg diff vref hold holdb sleep vbp vdd vss differencer_network
 .ends differencer
