@@ -1,8 +1,5 @@
 loops: loop gain of the photoreceptor, both level loops and the differencer with reset open
-* The channel is rebuilt from its blocks so that each loop can be broken. Each break is a
-* 0 V source from the forward side x to the return side y, with a current injection on x.
-* Two .ac runs per loop (voltage, then current) give the loop gain by Middlebrook's method.
-* The nodes of each break are named x_LOOP and y_LOOP.
+* Two .ac runs per loop (voltage, then current injection) give the loop gain by Middlebrook's method.
 .param iph={iph}
 
 Vdd vdd 0 {vdd}
@@ -10,47 +7,7 @@ Vstim stim 0 {iph}
 Vstim_rep stim_rep 0 {iph}
 Ven en 0 {vdd}
 .include benches/sources.inc
-Xbias en ib_pr ib_sf ib_a1 ib_a2 ib_lc ib_diff ib_cmp x_lc1 x_lc2 vdd 0 bias_gen
-
-* PIXEL, BROKEN AT THE GATE OF MFB
-Xpr pd y_pr x_pr pr ib_pr ib_sf vdd 0 photoreceptor
-Vbreak_pr x_pr y_pr dc 0 ac 0
-Iinject_pr 0 x_pr dc 0 ac 0
-Xa1 pr a1 x_lc1 vdd 0 preamp
-Xa2 a1 a2 x_lc2 x_lc2 0 preamp
-Cw_a1 a1 0 5f
-Cw_a2 a2 0 3f
-
-* DIFFERENCER, BROKEN AT THE AMPLIFIER INPUT
-* Lbias closes the loop at DC only (1 Hz against C2), standing in for the reset that sets fg.
-.include ip/differencer.spice
-Xamp x_diff vref diff ib_diff vdd 0 differencer_amp
-Xnetwork a2 y_diff diff vref 0 vdd 0 ib_diff vdd 0 differencer_network
-Vbreak_diff x_diff y_diff dc 0 ac 0
-Iinject_diff 0 x_diff dc 0 ac 0
-Lbias diff y_diff 1e12
-Xon von diff on 0 ib_cmp vdd 0 comparator
-Xoff diff voff off 0 ib_cmp vdd 0 comparator
-Cw_diff diff 0 3f
-
-* LEVEL CONTROL, BROKEN AT EACH OTA OUTPUT
-* A flat copy of level_ctrl, kept in step with it, because the OTA outputs are inside it.
-Xpr_rep pd_rep amp_rep amp_rep pr_rep ib_pr ib_sf vdd 0 photoreceptor
-Xa1_rep pr_rep a1_rep x_lc1 vdd 0 preamp
-Xa2_rep a1_rep a2_rep x_lc2 x_lc2 0 preamp
-Xota1 ib_a1 a1_rep y_lc1 ib_lc vdd 0 lc_ota
-Xota2 ib_a2 a2_rep y_lc2 ib_lc vdd 0 lc_ota
-Xc1 a1_rep 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-Xc2 a2_rep 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-Cw_pr_rep pr_rep 0 2f
-Cw_a1_rep a1_rep 0 3f
-Cw_a2_rep a2_rep 0 3f
-Cw_vldc1 x_lc1 0 20f
-Cw_vldc2 x_lc2 0 20f
-Vbreak_lc1 x_lc1 y_lc1 dc 0 ac 0
-Iinject_lc1 0 x_lc1 dc 0 ac 0
-Vbreak_lc2 x_lc2 y_lc2 dc 0 ac 0
-Iinject_lc2 0 x_lc2 dc 0 ac 0
+.include benches/blocks.inc
 
 .control
 foreach loop pr diff lc1 lc2

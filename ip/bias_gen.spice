@@ -12,8 +12,8 @@ XMcmp ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2
 * NMOS BIAS UNITS AND SET POINTS
 XMsf ib_sf ib_sf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlc ib_lc ib_lc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one OTA tail unit at 0.5 uA
-XMa1 ib_a1 ib_a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same device as the preamp load, sets vodc1
-XMa2 ib_a2 ib_a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same device as the preamp load, sets vodc2
+XMa1 ib_a1 ib_a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same device as the preamp load, sets vodc1
+XMa2 ib_a2 ib_a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same device as the preamp load, sets vodc2
 
 * SLEEP SWITCHES
 * Each switch takes the bench current while en is low, so every mirror fed from the pin is off.
@@ -29,11 +29,11 @@ XSa2 ib_a2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * Each line gets the set current of the pixel stage and of its replica, so the OTA only
 * supplies the residual. The regular PMOS puts fp near vodc, which matches the Vds of the
 * copy to that of the set-point diode.
-XMc1 fp1 ib_a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; copy of XMa1, 0.3 uA
+XMc1 fp1 ib_a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; copy of XMa1, 0.3 uA
 XMf1 fp1 fp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; weak inversion, saturated at 0.2 V
 XMo1 vldc1 fp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.6 uA into vldc1
 XSf1 fp1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMc2 fp2 ib_a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; copy of XMa2, 0.3 uA
+XMc2 fp2 ib_a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; copy of XMa2, 0.3 uA
 XMf2 fp2 fp2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMo2 vldc2 fp2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.6 uA into vldc2
 XSf2 fp2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
