@@ -1,0 +1,103 @@
+# Temporal-contrast pixel channel (SKY130)
+
+This IP is one pixel channel of an always-on, duty-cycled event imager. It reports an ON or OFF
+event when the light on its photodiode changes by about 10% in log terms, from 10 pA to 10 nA of
+photocurrent, and it wakes within a few microseconds so that the imager can sleep between frames.
+It is built on SKY130 1.8 V devices with the kit's MIM capacitors, and runs from 1.62 to 1.98 V
+over 0 to 70 C.
+
+A feedback log photoreceptor drives two preamplifiers (A1, A2), whose output levels are held by
+a replica of the chain under two level loops. A capacitive differencer amplifies the change since
+the last reset, and two comparators detect ON and OFF. The bench resets the differencer after
+each event.
+
+```
+ pd ──► PHOTORECEPTOR ─pr─► A1 ─a1─► A2 ─a2─┤C1├─fg─► DIFFERENCER ─diff─┬─► COMPARATOR ON  ─► on
+                             │         │            (amp to vref, C2,      └─► COMPARATOR OFF ─► off
+                           vldc1     vldc2            reset switch)
+                             ▲         ▲
+ pd_rep ► PHOTORECEPTOR ─► A1 rep ─► A2 rep         each replica output is held at its set point
+                             └─OTA1    └─OTA2        (vodc1, vodc2) by an OTA on its vldc line
+```
+
+## Results
+
+Schematic figures from ngspice, worst case over the five corners of the specification (tt,
+ss and ff at 0 C and 70 C), from `signoff run signoff/channel.toml` at commit 37b7e04. The core
+is not drawn yet, so no figure comes from an extracted layout.
+
+| Row | Limit | Worst | At |
+|---|---|---|---|
+| step_latency (20% step gives its event) | at most 2000 us | 503.6 us | ff_cold, 10 pA, 0.8 |
+| step_polarity (events of the other polarity) | 0 | 0 | every corner and background |
+| step_small (events after a 5% step) | 0 | 0 | every corner and background |
+| gain (pr to diff) | 27 to 33 dB | 29.23 to 32.16 dB | ff_cold / ss_hot |
+| level_a1 (A1 output from its set point) | at most 30 mV | 4.28 mV | ss_cold |
+| level_a2 (A2 output from its set point) | at most 30 mV | 3.96 mV | ff_hot |
+| wake_settle (enable to A1, A2 within 30 mV, 1 nA) | at most 20 us | 2.57 us | ss_hot |
+| wake_quiet (events after reset release) | 0 | 0 | every corner |
+| wake_settle_fast (stretch) | at most 5 us | 2.57 us | ss_hot |
+| threshold_sigma (ON threshold, 30 samples) | at most 3% | 0.47% | tt |
+| supply_current (awake at 1 nA, bench currents included) | at most 25 uA | 13.4 uA | tt |
+| photoreceptor_phase_margin | at least 45 deg | 80.9 deg | ff_cold, 10 nA |
+| level1_phase_margin | at least 45 deg | 52.5 deg | ff_cold, 10 pA |
+| level2_phase_margin | at least 45 deg | 48.7 deg | ff_cold, 10 pA |
+| differencer_phase_margin | at least 45 deg | 92.8 deg | ff_cold |
+| function_typical (failed windows, 3 backgrounds) | 0 | 0 | tt |
+| function_corners (failed windows, 1 nA) | 0 | 0 | every corner |
+| model_gain (model against transistors) | at most 1.5 dB | not measured | the model is not built |
+| noise_margin (project row: 5% step to threshold, in rms noise) | at least 5 | **1.61, unmet** | ss_hot, 10 nA |
+
+Every row of the specification is met on the schematic except model_gain, whose model is not
+built yet, and the project's own noise row. Both stand in `signoff/pending`, with the drawn core
+and the planted faults, so the run ends in SIGNOFF OPEN. Only a last line of SIGNOFF PASS is
+signed off.
+
+## Running it
+
+The project needs ngspice 45, GNU make, Python 3.11 with numpy and pytest, the SKY130 PDK under
+`$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff`
+supplies the models and corners to every bench and judges the rows; it is not part of this
+repository.
+
+```
+make function CORNER=tt      # the channel's main bench: the whole scenario at 10 pA, 1 nA and 10 nA
+bash .ci/run                 # installs what the tests use, then runs make test
+```
+
+`make test` runs the Python tests, prints `signoff/pending` and runs `signoff run` on every
+configuration in `signoff/`. Each bench can be run alone at one corner (`make step
+CORNER=ss_cold`), and `make op-table` rewrites `doc/operating_point.rst`.
+
+## Ports of `channel`
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| pd, pd_rep | inout | pixel and replica photodiode cathodes |
+| en | in | enable, active high; low cuts every bias current |
+| rst | in | differencer reset, active high |
+| on, off | out | events, active high, full swing; held low during reset and sleep |
+| ib_pr, ib_diff, ib_cmp | in | 100 nA each, drawn out of the pin (PMOS bias diodes) |
+| ib_sf | in | 100 nA into the pin (NMOS bias diode) |
+| ib_a1, ib_a2 | in | 300 nA into the pin; the pin voltage is the set point vodc1 (vodc2) |
+| ib_lc | in | 500 nA into the pin; each level OTA tail is nine copies |
+| vref, von, voff | in | differencer reference 0.6 V, thresholds 0.51 V and 0.69 V |
+
+chan_core also brings pr, a1, a2 and diff out as test pins.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| ip/ | one SPICE subcircuit per block: photoreceptor, preamp, differencer, comparator, chan_core, lc_ota, level_ctrl, bias_gen, channel |
+| benches/ | ngspice testbenches, the bench fixture, and the Python that scores event records |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tools/ | the operating-point table generator |
+| tests/ | pytest tests of the measurement code; tests/cases holds their input files |
+| doc/ | design review, design notes, operating-point table |
+
+The benches follow the specification's conditions: a 60 fF photodiode with 0.5 pA of dark
+current at 70 C halving every 7 C, bias currents from sources with a 100 MOhm shunt, reference
+voltages through 10 kOhm, en and rst through 1 kOhm with 5 ns edges, 10 fF on each output, and a
+2 us reset pulse 1 us after each event from XSPICE one-shots in the bench.
