@@ -25,7 +25,7 @@ Iib_lc vdd ib_lc {i_lc}
 Rib_lc vdd ib_lc 100meg
 
 * REFERENCE AND THRESHOLDS
-.param v_ref=0.6 v_on=0.51 v_off=0.69
+.param v_ref=0.6 v_on=0.495 v_off=0.705
 Vref_src vref_src 0 {v_ref}
 Rref vref_src vref 10k
 Von_src von_src 0 {v_on}
