@@ -86,7 +86,7 @@ ngspice devices are silent in transient, so the step and function benches cannot
 events from noise. The noise bench estimates the rms noise on diff with ``.noise`` (80 Hz to
 100 MHz, reset open, photocurrent shot noise from a weak-inversion transistor) and sets it
 against the room between a 5% step and the threshold. The project's own row noise_margin asks
-for five sigma. Attempts so far, all at tt:
+for five sigma. Attempts so far, at tt unless noted:
 
 1. Miller capacitor from 8 fF to 50 fF. The photoreceptor time constant at 10 pA went from
    32 us to 170 us, and the estimate of photocurrent and Mfb shot noise alone from 2.1% to 1.0%
@@ -101,7 +101,24 @@ for five sigma. Attempts so far, all at tt:
 4. Miller capacitor at 200 fF on both photoreceptors. Margin 5.3 sigma at 10 pA, 3.9 at 1 nA and
    4.2 at 10 nA. The 20% latency at 10 pA grew to about 450 us.
 
-The row stays open with its best figure. At 1 nA about half of the noise power lies between the
-photoreceptor's bandwidth (about 20 kHz) and the differencer's (about 1 MHz), so the next step
-is a pole before the comparators near 50 kHz. The replica's own noise can only be cut by a
-slower replica, which the 20 us wake does not allow with a continuous level loop.
+5. The same run at every corner showed that the hot corners, not the noise, set the worst
+   margin: at ss_hot and 10 nA diff moves 1.48 V per unit of ln(iph) against 0.76 V at ff_cold
+   and 10 pA, so a 5% step there reaches 72 mV of the 90 mV threshold. The thresholds moved to
+   vref -+105 mV, near the middle of the 5% and 20% steps over that spread. The margin is now
+   5 sigma or more at tt, ss_cold and ff_cold, and 2.9 sigma at worst (ss_hot, 1 nA). The 20%
+   latency at ff_cold and 10 pA grew from 504 us to 643 us.
+
+The row stays open with its best figure. Two causes remain. The gain from pr to diff and the
+photoreceptor slope both rise with temperature, so the chain's gain in volts per unit of
+contrast nearly doubles from ff_cold to ss_hot, and a fixed threshold leaves little room at the
+hot corners. At 1 nA about half of the noise power lies between the photoreceptor's bandwidth
+(about 20 kHz) and the differencer's (about 1 MHz), so a pole before the comparators near
+50 kHz would help. The replica's own noise can only be cut by a slower replica, which the
+20 us wake does not allow with a continuous level loop.
+
+Planted faults
+--------------
+
+Two of the plan's three faults are planted by patches in tests/faults/: C2 drawn as two units
+(caught by the gain row) and the A1 level OTA with swapped inputs (caught by level_a1). The
+third, an open C1 unit, needs the drawn core.

@@ -91,8 +91,9 @@ state of the first cut, from the schematic sign-off run named in the README.
        2.1% rms contrast, about 20 mV on diff, so a +5% step sits only two sigma below the
        threshold, and silent transient devices hide it.
      - serious
-     - A .noise budget at diff for every corner and background (noise bench), and a Miller
-       capacitor of 200 fF. The bench also showed that the replica photoreceptor's noise reaches
-       the pixel through the level loop.
-     - noise_margin (project row, five sigma), open: 3.9 sigma at tt and 1 nA, 1.6 at ss_hot and
-       10 nA. Listed in signoff/pending; design notes give the attempts.
+     - A .noise budget at diff for every corner and background (noise bench), a Miller capacitor
+       of 200 fF, and thresholds at vref -+105 mV. The bench also showed that the replica
+       photoreceptor's noise reaches the pixel through the level loop, and that the gain spread
+       over temperature takes most of the room at the hot corners.
+     - noise_margin (project row, five sigma), open: 5.3 sigma at tt and 1 nA, 2.9 at ss_hot and
+       1 nA. Listed in signoff/pending; the design notes give the five attempts.

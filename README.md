@@ -82,7 +82,7 @@ CORNER=ss_cold`), and `make op-table` rewrites `doc/operating_point.rst`.
 | ib_sf | in | 100 nA into the pin (NMOS bias diode) |
 | ib_a1, ib_a2 | in | 300 nA into the pin; the pin voltage is the set point vodc1 (vodc2) |
 | ib_lc | in | 500 nA into the pin; each level OTA tail is nine copies |
-| vref, von, voff | in | differencer reference 0.6 V, thresholds 0.51 V and 0.69 V |
+| vref, von, voff | in | differencer reference 0.6 V, thresholds 0.495 V and 0.705 V |
 
 chan_core also brings pr, a1, a2 and diff out as test pins.
 
