@@ -23,12 +23,12 @@ each event.
 ## Results
 
 Schematic figures from ngspice, worst case over the five corners of the specification (tt,
-ss and ff at 0 C and 70 C), from `signoff run signoff/channel.toml` at commit 37b7e04. The core
-is not drawn yet, so no figure comes from an extracted layout.
+ss and ff at 0 C and 70 C), from `signoff run signoff/channel.toml` in `bash .ci/run` on a clean
+clone at commit 733a3fa. The core is not drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
-| step_latency (20% step gives its event) | at most 2000 us | 503.6 us | ff_cold, 10 pA, 0.8 |
+| step_latency (20% step gives its event) | at most 2000 us | 643.5 us | ff_cold, 10 pA, 0.8 |
 | step_polarity (events of the other polarity) | 0 | 0 | every corner and background |
 | step_small (events after a 5% step) | 0 | 0 | every corner and background |
 | gain (pr to diff) | 27 to 33 dB | 29.23 to 32.16 dB | ff_cold / ss_hot |
@@ -37,21 +37,22 @@ is not drawn yet, so no figure comes from an extracted layout.
 | wake_settle (enable to A1, A2 within 30 mV, 1 nA) | at most 20 us | 2.57 us | ss_hot |
 | wake_quiet (events after reset release) | 0 | 0 | every corner |
 | wake_settle_fast (stretch) | at most 5 us | 2.57 us | ss_hot |
-| threshold_sigma (ON threshold, 30 samples) | at most 3% | 0.47% | tt |
+| threshold_sigma (ON threshold, 30 samples) | at most 3% | 0.53% | tt |
 | supply_current (awake at 1 nA, bench currents included) | at most 25 uA | 13.4 uA | tt |
 | photoreceptor_phase_margin | at least 45 deg | 80.9 deg | ff_cold, 10 nA |
 | level1_phase_margin | at least 45 deg | 52.5 deg | ff_cold, 10 pA |
 | level2_phase_margin | at least 45 deg | 48.7 deg | ff_cold, 10 pA |
-| differencer_phase_margin | at least 45 deg | 92.8 deg | ff_cold |
+| differencer_phase_margin | at least 45 deg | 92.8 deg | ff_cold, 1 nA |
 | function_typical (failed windows, 3 backgrounds) | 0 | 0 | tt |
 | function_corners (failed windows, 1 nA) | 0 | 0 | every corner |
 | model_gain (model against transistors) | at most 1.5 dB | not measured | the model is not built |
-| noise_margin (project row: 5% step to threshold, in rms noise) | at least 5 | **1.61, unmet** | ss_hot, 10 nA |
+| noise_margin (project row: 5% step to threshold, in rms noise) | at least 5 | **2.89, unmet** | ss_hot, 1 nA |
 
 Every row of the specification is met on the schematic except model_gain, whose model is not
-built yet, and the project's own noise row. Both stand in `signoff/pending`, with the drawn core
-and the planted faults, so the run ends in SIGNOFF OPEN. Only a last line of SIGNOFF PASS is
-signed off.
+built yet. The project's own noise row is unmet at the hot corners (5.3 at tt and 1 nA). Both
+stand in `signoff/pending`, with the drawn core, the model and the layout fault, so the run ends
+in SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off. The two planted circuit faults
+(C2 of two units, swapped level OTA inputs) are caught by the gain and level_a1 rows.
 
 ## Running it
 
