@@ -2,8 +2,10 @@ Design notes
 ============
 
 These notes keep each design failure met while building the first cut of the channel, with its
-cause and the fix. Figures are from schematic simulations in ngspice through ``signoff sim``
-unless a note says otherwise.
+cause and the fix. Figures are from schematic simulations in ngspice through ``signoff sim``.
+Those in the level-loop, differencer and comparator notes come from block benches used while
+those blocks were designed; the benches are not kept in the project, and the project's own rows
+cover the same behaviour in the whole channel.
 
 Photoreceptor level
 -------------------

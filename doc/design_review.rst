@@ -36,8 +36,9 @@ state of the first cut, from the schematic sign-off run named in the README.
      - serious
      - G_ota/gm_n of 15 or more (1:8 ratioed OTA), chain centred on the gain row. The model must
        take its preamp parameters with the loop closed.
-     - gain at 10 pA, 1 nA and 10 nA, met (29.2 to 32.2 dB). The measured line loss is about
-       0.2 dB for the pair. model_gain is open (the model is not built).
+     - gain at 10 pA, 1 nA and 10 nA, met (29.2 to 32.2 dB). A block bench used while the level
+       loops were designed showed a line loss of about 0.2 dB for the pair. model_gain is open
+       (the model is not built).
    * - 4
      - Both preamp devices in strong inversion give about 1.3 a stage, 23 dB for the chain.
      - blocker as written
