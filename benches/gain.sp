@@ -24,18 +24,21 @@ meas tran pr_before find v(xdut.pr) at=$&t_before
 meas tran pr_after find v(xdut.pr) at=$&t_after
 meas tran diff_after find v(xdut.diff) at=$&t_after
 meas tran diff_before find v(xdut.diff) at=$&t_before
-meas tran events_step max v(on) from=0 to=$&t_after
+meas tran on_step max v(on) from=0 to=$&t_after
+meas tran off_step max v(off) from=0 to=$&t_after
 alterparam step_on=0
 reset
 run
 meas tran diff_flat find v(xdut.diff) at=$&t_after
-meas tran events_flat max v(off) from=0 to=$&t_after
+meas tran on_flat max v(on) from=0 to=$&t_after
+meas tran off_flat max v(off) from=0 to=$&t_after
 let delta_pr = tran1.pr_after - tran1.pr_before
 let delta_diff = diff_flat - tran1.diff_after
 let gain_db = db(delta_diff/delta_pr)
 let pr_step_mv = 1000*delta_pr
 let diff_step_mv = 1000*delta_diff
-if (tran1.events_step < 0.9) & (events_flat < 0.9)
+* an event in either run means a reset disturbed diff, so no gain is printed
+if (tran1.on_step < 0.9) & (tran1.off_step < 0.9) & (on_flat < 0.9) & (off_flat < 0.9)
   echo "gain_db = $&gain_db"
 end
 echo "pr_step_mv = $&pr_step_mv"

@@ -1,7 +1,6 @@
 wake: enable at 1 nA after 400 us of sleep, reset released 20 us later, 100 us quiet window
 * The run starts awake, so that the operating point converges, and sleeps long enough for pd
-* to reach its sleep level (about 0.2 V, where Mfb's leakage meets the photocurrent) before en
-* rises at 405 us.
+* to settle at its sleep level (about 0.2 V in this design) before en rises at 405 us.
 
 Vdd vdd 0 {vdd}
 Vstim stim 0 1e-9

@@ -5,7 +5,8 @@ These notes keep each design failure met while building the first cut of the cha
 cause and the fix. Figures are from schematic simulations in ngspice through ``signoff sim``.
 Those in the level-loop, differencer and comparator notes come from block benches used while
 those blocks were designed; the benches are not kept in the project, and the project's own rows
-cover the same behaviour in the whole channel.
+cover the same behaviour in the whole channel. The first two photoreceptor-level figures come
+from an early bench with an ideal loop on vldc in place of the level control, also not kept.
 
 Photoreceptor level
 -------------------
