@@ -24,7 +24,7 @@ each event.
 
 Schematic figures from ngspice, worst case over the five corners of the specification (tt,
 ss and ff at 0 C and 70 C), from `signoff run signoff/channel.toml` in `bash .ci/run` on a clean
-clone at commit 733a3fa. The core is not drawn yet, so no figure comes from an extracted layout.
+clone at commit 73c2ea5. The core is not drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
