@@ -8,7 +8,7 @@ Xpr pd y_pr x_pr pr ib_pr ib_sf vdd 0 photoreceptor
 Vbreak_pr x_pr y_pr dc 0 ac 0
 Iinject_pr 0 x_pr dc 0 ac 0
 Xa1 pr a1 x_lc1 vdd 0 preamp
-Xa2 a1 a2 x_lc2 x_lc2 0 preamp
+Xa2 a1 a2 x_lc2 vdd 0 preamp
 Cw_a1 a1 0 5f
 Cw_a2 a2 0 3f
 
@@ -28,11 +28,11 @@ Cw_diff diff 0 3f
 * A flat copy of level_ctrl, kept in step with it, because the OTA outputs are inside it.
 Xpr_rep pd_rep amp_rep amp_rep pr_rep ib_pr ib_sf vdd 0 photoreceptor
 Xa1_rep pr_rep a1_rep x_lc1 vdd 0 preamp
-Xa2_rep a1_rep a2_rep x_lc2 x_lc2 0 preamp
+Xa2_rep a1_rep a2_rep x_lc2 vdd 0 preamp
 Xota1 ib_a1 a1_rep y_lc1 ib_lc vdd 0 lc_ota
 Xota2 ib_a2 a2_rep y_lc2 ib_lc vdd 0 lc_ota
-Xc1 a1_rep 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-Xc2 a2_rep 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+Xc1 a1_rep 0 sky130_fd_pr__cap_mim_m3_1 w=48 l=48
+Xc2 a2_rep 0 sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 Cw_pr_rep pr_rep 0 2f
 Cw_a1_rep a1_rep 0 3f
 Cw_a2_rep a2_rep 0 3f

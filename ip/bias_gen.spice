@@ -12,12 +12,14 @@ XMcmp ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2
 * NMOS BIAS UNITS AND SET POINTS
 XMsf ib_sf ib_sf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NMOS bias unit, 100 nA
 XMlc ib_lc ib_lc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one OTA tail unit at 0.5 uA
-XMa1 ib_a1 ib_a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same device as the preamp load, sets vodc1
-XMa2 ib_a2 ib_a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same device as the preamp load, sets vodc2
+XMa1 ib_a1 ib_a1 sp1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; preamp load stack at twice the width, sets vodc1 at 0.15 uA a stage
+XMa1b sp1 sp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; lower half of the stack
+XMa2 ib_a2 ib_a2 sp2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; as XMa1, sets vodc2
+XMa2b sp2 sp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; lower half of the stack
 
 * SLEEP SWITCHES
 * Each switch takes the bench current while en is low, so every mirror fed from the pin is off.
-XSpr ib_pr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep
+* ib_pr has none, because the photoreceptors keep their operating point through sleep.
 XSdiff ib_diff en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep
 XScmp ib_cmp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep
 XSsf ib_sf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep
@@ -27,18 +29,24 @@ XSa2 ib_a2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 
 * VLDC FEEDS
 * Each line gets the set current of the pixel stage and of its replica, so the OTA only
-* supplies the residual. The regular PMOS puts fp near vodc, which matches the Vds of the
-* copy to that of the set-point diode.
-XMc1 fp1 ib_a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; copy of XMa1, 0.3 uA
+* supplies the residual. The copy is a stack like the set point, so it mirrors the stack's
+* current whatever its density. The regular PMOS puts fp near vodc.
+XMc1 fp1 ib_a1 cm1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; copy of the XMa1 stack, 0.3 uA
+XMc1b cm1 sp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 XMf1 fp1 fp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; weak inversion, saturated at 0.2 V
-XMo1 vldc1 fp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.6 uA into vldc1
+XMo1 vldc1 fp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.3 uA into vldc1
 XSf1 fp1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep
-XMc2 fp2 ib_a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; copy of XMa2, 0.3 uA
+XMc2 fp2 ib_a2 cm2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; copy of the XMa2 stack, 0.3 uA
+XMc2b cm2 sp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 XMf2 fp2 fp2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as XMf1
-XMo2 vldc2 fp2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.6 uA into vldc2
+XMo2 vldc2 fp2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.3 uA into vldc2
 XSf2 fp2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep
 
 Cw_en_b en_b vss 2f
 Cw_fp1 fp1 vss 2f
 Cw_fp2 fp2 vss 2f
+Cw_sp1 sp1 vss 1f
+Cw_sp2 sp2 vss 1f
+Cw_cm1 cm1 vss 1f
+Cw_cm2 cm2 vss 1f
 .ends bias_gen

@@ -2,8 +2,8 @@
 
 * SIGNAL CHAIN
 Xpr pd amp amp pr vbp_pr vbn_sf vdd vss photoreceptor
-Xa1 pr a1 vldc1 vdd vss preamp ; well on vdd, body effect keeps the input saturated at ff
-Xa2 a1 a2 vldc2 vldc2 vss preamp ; well on its source
+Xa1 pr a1 vldc1 vdd vss preamp
+Xa2 a1 a2 vldc2 vdd vss preamp
 Xdiff a2 diff vref hold holdb sleep vbp_diff vdd vss differencer
 Xon von diff on hold vbp_cmp vdd vss comparator ; fires when diff falls below von
 Xoff diff voff off hold vbp_cmp vdd vss comparator ; fires when diff rises above voff

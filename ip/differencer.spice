@@ -17,7 +17,7 @@ cw_mirror mirror vss 1f $ schematic estimate
 * Kept apart from the amplifier so that the loop bench can break the loop at fg.
 .subckt differencer_network a2 fg diff vref hold holdb sleep vbp vdd vss
 
-* C1, eight units from a2
+* C1, fourteen units from a2
 xc1a fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF unit
 xc1b fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xc1c fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
@@ -26,6 +26,12 @@ xc1e fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xc1f fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xc1g fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xc1h fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xc1i fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xc1j fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xc1k fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xc1l fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xc1m fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xc1n fg a2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * C2, one unit to diff
 xc2 fg diff sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2

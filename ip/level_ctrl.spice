@@ -3,7 +3,7 @@
 * REPLICA CHAIN
 Xpr pd_rep amp_rep amp_rep pr_rep vbp_pr vbn_sf vdd vss photoreceptor
 Xa1 pr_rep a1_rep vldc1 vdd vss preamp
-Xa2 a1_rep a2_rep vldc2 vldc2 vss preamp
+Xa2 a1_rep a2_rep vldc2 vdd vss preamp
 
 * LEVEL LOOPS
 Xota1 vodc1 a1_rep vldc1 vbn_lc vdd vss lc_ota
@@ -12,8 +12,8 @@ Xota2 vodc2 a2_rep vldc2 vbn_lc vdd vss lc_ota
 * LOOP COMPENSATION
 * The dominant pole sits on the replica outputs, not on vldc. The line is held by the sources of
 * two preamp inputs (about 70 kOhm), so a pole there would need some 40 pF.
-Xc1 a1_rep vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, phase margin near 50 deg with the mirror pole at 4 MHz
-Xc2 a2_rep vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, as Xc1
+Xc1 a1_rep vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 ; 4.6 pF, 49 deg or more with the pixel at 1/4 to 10 times the replica
+Xc2 a2_rep vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 ; 4.6 pF, as Xc1
 
 Cw_pr_rep pr_rep vss 2f
 Cw_a1_rep a1_rep vss 3f

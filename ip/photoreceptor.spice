@@ -6,7 +6,7 @@
 XMfb vdd fb pd vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four times the minimum area against flicker noise, source junction is the pd forward clamp
 XMn amp pd vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.46 as=0.46 pd=3.78 ps=3.78 ; long and narrow, holds pd near 0.6 V for the preamp window, large area against flicker noise
 XMp amp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one bias unit, 100 nA
-XCm pd amp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF sets about 0.7 ms at 10 pA, the band of the shot noise
+XCm pd amp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 72 fF, time constant Cm*n*UT/iph: 10 us at 0.25 nA for power-up, 0.25 ms at 10 pA against shot noise
 
 * SOURCE FOLLOWER
 XMsf vdd amp pr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion, raises pr
