@@ -1,8 +1,8 @@
 CONFIG := signoff/channel.toml
 CORNER ?= tt
-BENCHES := step gain level wake threshold supply loops function noise
+BENCHES := step gain level wake threshold supply loops function local_range noise
 
-.PHONY: test pytest signoff pending op-table $(BENCHES)
+.PHONY: test pytest signoff pending op-table global $(BENCHES)
 
 test: pytest pending signoff
 
@@ -21,6 +21,10 @@ pending:
 # one bench at one corner, e.g. make step CORNER=ss_cold
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# pixel and replica step together, at 10 pA and 1 nA
+global:
+	signoff sim $(CONFIG) global --corner $(CORNER) --at iph=1e-11,1e-9
 
 op-table:
 	python3 tools/op_table.py --config $(CONFIG) --output doc/operating_point.rst

@@ -1,27 +1,6 @@
 function: whole channel from a supply ramp, sleep, wake, then +-20% and +-5% pixel steps
-
-* SCENARIO
-* Supply ramps in 10 us with en low, en rises at 40 us and rst is released 20 us later.
-* The pixel then steps by 1.2, 0.8, 1.05 and 0.95, each followed by a 2 ms window,
-* while the replica stays at the background. The bench resets after every event.
-.param iph={iph}
-.param t_en=40u t_rel=60u t_first=400u window=2m
-.param t1={t_first} t2={t_first+window} t3={t_first+2*window} t4={t_first+3*window} t_end={t_first+4*window}
+.param iph={iph} k=1
 
 Vdd vdd 0 pwl(0 0 10u {vdd})
-Vstim stim 0 pwl(0 {iph} {t1} {iph} {t1+1u} {1.2*iph} {t2} {1.2*iph} {t2+1u} {0.96*iph}
-+ {t3} {0.96*iph} {t3+1u} {1.008*iph} {t4} {1.008*iph} {t4+1u} {0.9576*iph})
-Vstim_rep stim_rep 0 {iph}
-Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+5n} {vdd})
-Vrst rst_init 0 pwl(0 {vdd} {t_rel} {vdd} {t_rel+5n} 0)
-.include benches/fixture.inc
-
-.tran 0.5u {t_end}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-run
-wrdata waves.txt v(stim) v(en) v(rst) v(on) v(off)
-.endc
+.include benches/scenario.inc
 .end

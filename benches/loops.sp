@@ -1,40 +1,6 @@
 loops: loop gain of the photoreceptor, both level loops and the differencer with reset open
-* Two .ac runs per loop (voltage, then current injection) give the loop gain by Middlebrook's method.
-.param iph={iph}
+.param iph={iph} k=1
 
 Vdd vdd 0 {vdd}
-Vstim stim 0 {iph}
-Vstim_rep stim_rep 0 {iph}
-Ven en 0 {vdd}
-.include benches/sources.inc
-.include benches/blocks.inc
-
-.control
-foreach loop pr diff lc1 lc2
-  alter vbreak_$loop acmag=1
-  ac dec 20 10 1g
-  let tv = -v(y_$loop)/v(x_$loop)
-  set voltage_run = $curplot
-  alter vbreak_$loop acmag=0
-  alter iinject_$loop acmag=1
-  ac dec 20 10 1g
-  let iy = i(vbreak_$loop)
-  let ti = iy/(1 - iy)
-  let tv = {$voltage_run}.tv
-  let t = (tv*ti - 1)/(tv + ti + 2)
-  alter iinject_$loop acmag=0
-
-  let tdb = db(t)
-  let tph = cph(t)*180/pi
-  let t0_db = tdb[0]
-  echo "{$loop}_dc_gain_db = $&t0_db"
-  let f_cross = -1
-  meas ac f_cross when tdb=0 fall=1
-  if f_cross > 0
-    meas ac phase_cross find tph at=f_cross
-    let pm = 180 + phase_cross
-    echo "{$loop}_pm_deg = $&pm"
-  end
-end
-.endc
+.include benches/loops.inc
 .end

@@ -6,20 +6,26 @@ noise: noise on diff against the 5% step margin, reset open
 
 Vdd vdd 0 {vdd}
 Vstim stim 0 0
-Vstim_rep stim_rep 0 {iph}
+Vstim_rep stim_rep 0 0
 Ven en 0 {vdd}
 .include benches/sources.inc
 .include benches/blocks.inc
 
-* PHOTOCURRENT WITH SHOT NOISE
-* A transistor in weak inversion carries the pixel photocurrent, so that its channel noise
-* stands for the shot noise of the photodiode. Cfilter removes the noise of its reference, and
-* the large area keeps the flicker noise that a photodiode does not have to a fifth.
+* PHOTOCURRENTS WITH SHOT NOISE
+* A transistor in weak inversion carries each photocurrent, so that its channel noise stands
+* for the shot noise of the photodiode. Cfilter removes the noise of its reference, and the
+* large area keeps the flicker noise that a photodiode does not have to a fifth. The replica has
+* its own reference, so its noise is independent and reaches diff through the level loops.
 Iref vdd ref {iph}
 Xref ref ref 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Cfilter ref 0 1u
 Xshot pd ref 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Iac pd 0 dc 0 ac {iph}
+
+Iref_rep vdd ref_rep {iph}
+Xref_rep ref_rep ref_rep 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Cfilter_rep ref_rep 0 1u
+Xshot_rep pd_rep ref_rep 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .csparam threshold={v_ref - v_on}
 .control

@@ -1,10 +1,11 @@
 op: operating point of the channel, awake with the differencer in reset
-* Node levels and the saturation margin |Vds| - |Vdsat| in mV of each device of the
-* signal path and of the level loops. tools/op_table.py makes doc/operating_point.rst from it.
-.param iph={iph}
+* Node levels and the saturation margin |Vds| - |Vdsat| in mV of each device of the signal path
+* and of the level loops, with the pixel at k times the replica's photocurrent.
+* tools/op_table.py makes doc/operating_point.rst from it.
+.param iph={iph} k={k}
 
 Vdd vdd 0 {vdd}
-Vstim stim 0 {iph}
+Vstim stim 0 {k*iph}
 Vstim_rep stim_rep 0 {iph}
 Ven en_src 0 {vdd}
 Vrst rst_init 0 {vdd}
@@ -57,11 +58,11 @@ let sat_pr_msk = 1000*(abs(@m.xdut.xcore.xpr.xmsk.msky130_fd_pr__nfet_01v8[vds])
 echo "sat_pr_msk_mv = $&sat_pr_msk"
 let sat_a1_in = 1000*(abs(@m.xdut.xcore.xa1.xmin.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xa1.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "sat_a1_in_mv = $&sat_a1_in"
-let sat_a1_load = 1000*(abs(@m.xdut.xcore.xa1.xmload.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xa1.xmload.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let sat_a1_load = 1000*(abs(@m.xdut.xcore.xa1.xmtop.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xa1.xmtop.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 echo "sat_a1_load_mv = $&sat_a1_load"
 let sat_a2_in = 1000*(abs(@m.xdut.xcore.xa2.xmin.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xa2.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "sat_a2_in_mv = $&sat_a2_in"
-let sat_a2_load = 1000*(abs(@m.xdut.xcore.xa2.xmload.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xa2.xmload.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let sat_a2_load = 1000*(abs(@m.xdut.xcore.xa2.xmtop.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xa2.xmtop.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 echo "sat_a2_load_mv = $&sat_a2_load"
 let sat_diff_tail = 1000*(abs(@m.xdut.xcore.xdiff.xamp.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xdiff.xamp.xtail.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "sat_diff_tail_mv = $&sat_diff_tail"

@@ -1,8 +1,10 @@
 threshold: ON threshold in contrast at 1 nA, photocurrent rising exponentially
 
-* The pixel photocurrent grows by 1% every 5 us from t_start, far slower than the
-* photoreceptor (2 us at 1 nA), so the crossing time gives the contrast at the threshold.
-.param t_rel=10u t_start=20u tau=500u
+* The pixel photocurrent grows by 1% every 25 us from t_start (tau = 2.5 ms) and reaches 42%
+* by the end of the run. A chain that lags the ramp by t_lag reads t_lag/tau high in relative
+* contrast. Ramps of 2.5, 5 and 10 ms at tt put the lag near 10 us, so on_pct reads about 0.4%
+* of contrast above the 11.2% of a very slow ramp. The lag is common to every mismatch sample.
+.param t_rel=10u t_start=20u tau=2.5m
 
 Vdd vdd 0 {vdd}
 Bstim stim 0 V = 1e-9*exp(max(time - {t_start}, 0)/{tau})
@@ -11,7 +13,7 @@ Ven en_src 0 {vdd}
 Vrst rst_init 0 pwl(0 {vdd} {t_rel} {vdd} {t_rel+5n} 0)
 .include benches/fixture.inc
 
-.tran 0.2u 200u
+.tran 1u 900u
 .csparam t_start={t_start}
 .csparam tau={tau}
 .control

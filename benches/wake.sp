@@ -1,6 +1,7 @@
 wake: enable at 1 nA after 400 us of sleep, reset released 20 us later, 100 us quiet window
-* The run starts awake, so that the operating point converges, and sleeps long enough for pd
-* to settle at its sleep level (about 0.2 V in this design) before en rises at 405 us.
+* The run starts awake, so that the operating point converges, and sleeps 400 us before en rises
+* at 405 us. The photoreceptors stay biased in sleep, so pd keeps its level and the wake is that
+* of the preamps, the level loops and the differencer.
 
 Vdd vdd 0 {vdd}
 Vstim stim 0 1e-9

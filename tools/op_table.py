@@ -8,13 +8,14 @@ from pathlib import Path
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 CURRENTS = ["1e-11", "1e-09", "1e-08"]
 CURRENT_LABELS = {"1e-11": "10 pA", "1e-09": "1 nA", "1e-08": "10 nA"}
+RATIOS = ["0.25", "1.0", "4.0"]  # pixel photocurrent over the replica's
 LEVELS = ["pd", "pr", "vldc1", "a1", "vodc1", "vldc2", "a2", "vodc2", "ota1_tail", "ota2_tail"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # gate: (figure, corners, current, lower bound in V)
 GATES = [
-    ("a1_in_vsd", ["ss_hot", "ff_hot"], "1e-11", 0.15),
-    ("a2_in_vsd", ["ss_hot", "ff_hot"], "1e-11", 0.15),
+    ("a1_in_vsd", CORNERS, "1e-11", 0.15),
+    ("a2_in_vsd", CORNERS, "1e-11", 0.15),
     ("vldc1_headroom", ["ss_cold"], "1e-08", 0.2),
     ("vldc2_headroom", ["ss_cold"], "1e-08", 0.2),
 ]
@@ -47,14 +48,15 @@ def read_runs(folder):
     table = {}
     for corner in CORNERS:
         for current in CURRENTS:
-            log = Path(folder) / f"{corner}_iph_{current}" / "run.log"
-            if not log.is_file():
-                raise TableError(f"missing run {log}")
-            figures = parse_log(log.read_text())
-            missing = [name for name in LEVELS + [gate[0] for gate in GATES] if name not in figures]
-            if missing:
-                raise TableError(f"{log}: no {', '.join(missing)}")
-            table[corner, current] = figures
+            for ratio in RATIOS:
+                log = Path(folder) / f"{corner}_iph_{current}_k_{ratio}" / "run.log"
+                if not log.is_file():
+                    raise TableError(f"missing run {log}")
+                figures = parse_log(log.read_text())
+                missing = [name for name in LEVELS + [gate[0] for gate in GATES] if name not in figures]
+                if missing:
+                    raise TableError(f"{log}: no {', '.join(missing)}")
+                table[corner, current, ratio] = figures
     return table
 
 
@@ -62,8 +64,9 @@ def check_gates(table):
     results = []
     for figure, corners, current, bound in GATES:
         for corner in corners:
-            value = table[corner, current][figure]
-            results.append((figure, corner, current, value, bound, value >= bound))
+            for ratio in RATIOS:
+                value = table[corner, current, ratio][figure]
+                results.append((figure, corner, current, ratio, value, bound, value >= bound))
     return results
 
 
@@ -71,7 +74,7 @@ def worst_margins(table):
     names = sorted({name for figures in table.values() for name in figures if name.startswith("sat_")})
     worst = []
     for name in names:
-        points = [(figures[name], corner, current) for (corner, current), figures in table.items() if name in figures]
+        points = [(figures[name], *point) for point, figures in table.items() if name in figures]
         worst.append((name, *min(points)))
     return worst
 
@@ -94,27 +97,32 @@ def render(table, run):
     out.append("")
 
     out += ["Level window", "------------", ""]
-    out.append("The plan's first check of the level window: both preamp inputs keep a Vsd of 0.15 V or more at")
-    out.append("ss_hot and ff_hot and 10 pA, and vldc1 and vldc2 stay 0.2 V or more below vdd at ss_cold and 10 nA.")
+    out.append("The level window: both preamp inputs keep a Vsd of 0.15 V or more at every corner and 10 pA, and")
+    out.append("vldc1 and vldc2 stay 0.2 V or more below vdd at ss_cold and 10 nA.")
+    out.append("Each gate is taken with the pixel at k = 0.25, 1 and 4 times the replica's photocurrent, which is")
+    out.append("the photocurrent in the tables.")
     out.append("")
     rows = []
-    for figure, corner, current, value, bound, passed in check_gates(table):
-        rows.append([GATE_WORDS[figure], corner, CURRENT_LABELS[current], f"{value:.3f}", f">= {bound}", "met" if passed else "MISSED"])
-    out += [grid(["Figure", "Corner", "Photocurrent", "Value (V)", "Bound (V)", "Status"], rows), ""]
+    for figure, corner, current, ratio, value, bound, passed in check_gates(table):
+        rows.append([GATE_WORDS[figure], corner, CURRENT_LABELS[current], ratio, f"{value:.3f}", f">= {bound}",
+                     "met" if passed else "MISSED"])
+    out += [grid(["Figure", "Corner", "Photocurrent", "k", "Value (V)", "Bound (V)", "Status"], rows), ""]
 
     out += ["Node levels (V)", "---------------", ""]
     rows = []
     for corner in CORNERS:
         for current in CURRENTS:
-            figures = table[corner, current]
-            rows.append([corner, CURRENT_LABELS[current]] + [f"{figures[name]:.3f}" for name in LEVELS])
-    out += [grid(["Corner", "Photocurrent"] + LEVELS, rows), ""]
+            for ratio in RATIOS:
+                figures = table[corner, current, ratio]
+                rows.append([corner, CURRENT_LABELS[current], ratio] + [f"{figures[name]:.3f}" for name in LEVELS])
+    out += [grid(["Corner", "Photocurrent", "k"] + LEVELS, rows), ""]
 
     out += ["Saturation margins", "------------------", ""]
-    out.append("Smallest |Vds| - |Vdsat| of each device over the five corners and three photocurrents.")
+    out.append("Smallest |Vds| - |Vdsat| of each device over the five corners, three photocurrents and three k.")
     out.append("")
-    rows = [[name[4:-3], f"{value:.0f}", corner, CURRENT_LABELS[current]] for name, value, corner, current in worst_margins(table)]
-    out += [grid(["Device", "Margin (mV)", "Corner", "Photocurrent"], rows), ""]
+    rows = [[name[4:-3], f"{value:.0f}", corner, CURRENT_LABELS[current], ratio]
+            for name, value, corner, current, ratio in worst_margins(table)]
+    out += [grid(["Device", "Margin (mV)", "Corner", "Photocurrent", "k"], rows), ""]
     return "\n".join(out)
 
 
@@ -124,7 +132,7 @@ def main(arguments=None):
     parser.add_argument("--output", default="doc/operating_point.rst")
     options = parser.parse_args(arguments)
 
-    command = ["signoff", "sim", options.config, "op", "--at", "iph=" + ",".join(CURRENTS)]
+    command = ["signoff", "sim", options.config, "op", "--at", "iph=" + ",".join(CURRENTS), "--at", "k=" + ",".join(RATIOS)]
     subprocess.run(command, check=True, stdout=subprocess.DEVNULL)
     name = Path(options.config).stem
     try:
@@ -136,8 +144,9 @@ def main(arguments=None):
     run = f"``{' '.join(command)}`` at commit {commit or 'unknown'}"
     Path(options.output).write_text(render(table, run))
     missed = [result for result in check_gates(table) if not result[5]]
-    for figure, corner, current, value, bound, _ in missed:
-        print(f"op_table: {figure} at {corner}, {CURRENT_LABELS[current]} is {value:.3f} V, below {bound} V", file=sys.stderr)
+    for figure, corner, current, ratio, value, bound, _ in missed:
+        print(f"op_table: {figure} at {corner}, {CURRENT_LABELS[current]}, k = {ratio} is {value:.3f} V, below {bound} V",
+              file=sys.stderr)
     return 0
 
 
