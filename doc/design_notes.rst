@@ -1,8 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met while building the first cut of the channel, with its
-cause and the fix. Figures are from schematic simulations in ngspice through ``signoff sim``.
+These notes keep each design failure met while building the channel, with its cause and the fix. Figures are from schematic simulations in ngspice through ``signoff sim``.
 Those in the level-loop, differencer and comparator notes come from block benches used while
 those blocks were designed; the benches are not kept in the project, and the project's own rows
 cover the same behaviour in the whole channel. The first two photoreceptor-level figures come
@@ -111,7 +110,7 @@ for five sigma. Attempts so far, at tt unless noted:
    5 sigma or more at tt, ss_cold and ff_cold, and 2.9 sigma at worst (ss_hot, 1 nA). The 20%
    latency at ff_cold and 10 pA grew from 504 us to 643 us.
 
-The row stays open with its best figure. Two causes remain. The gain from pr to diff and the
+The row stayed open with its best figure. Two causes remained. The gain from pr to diff and the
 photoreceptor slope both rise with temperature, so the chain's gain in volts per unit of
 contrast nearly doubles from ff_cold to ss_hot, and a fixed threshold leaves little room at the
 hot corners. At 1 nA about half of the noise power lies between the photoreceptor's bandwidth
@@ -119,9 +118,147 @@ hot corners. At 1 nA about half of the noise power lies between the photorecepto
 50 kHz would help. The replica's own noise can only be cut by a slower replica, which the
 20 us wake does not allow with a continuous level loop.
 
+6. After the change for pixels away from the background (below) the noise bench gives the
+   replica's photocurrent its shot noise as well, through a second weak-inversion device on pd_rep.
+   On the first cut this alone took the margin at tt and 1 nA from 5.30 to 4.98 sigma and at
+   ss_hot and 1 nA from 2.89 to 2.75. With the new preamps, C1/C2 = 14 and the 72 fF Miller
+   capacitor the margin is 4.22 sigma at tt and 1 nA, 5.8 to 9.0 sigma at the cold corners, and
+   2.35 sigma at worst (ff_hot, 1 nA, where diff moves about 1.3 V per unit of ln(iph) against
+   0.76 V at ff_cold). The smaller Miller capacitor widens the photoreceptor's noise band, and the
+   stacked loads' slope still rises with temperature, so the hot corners keep the least room.
+
 Planted faults
 --------------
 
 Two of the plan's three faults are planted by patches in tests/faults/: C2 drawn as two units
 (caught by the gain row) and the A1 level OTA with swapped inputs (caught by level_a1). The
 third, an open C1 unit, needs the drawn core.
+
+Pixels away from the background
+-------------------------------
+
+The first cut met every row for a pixel that sees the replica's light. With the pixel at k times
+the replica's photocurrent in the function scenario (project row local_range, 1 nA, k = 1/4 and 4)
+it failed at most corners: at k = 1/4 one to three OFF events in the wake interval at every
+corner and no event for a 20% step at ff_cold and ff_hot, at k = 4 an ON event in the wake interval
+at ss_hot and no event for the -20% step at ff_hot. The attempts, each run through
+``signoff sim signoff/channel.toml local_range`` on a copy of the project, in order:
+
+1. pd clamped to vref while asleep (pixel only). In sleep Mn then pulls the amplifier output to
+   vss, and after wake pd, 20 to 40 mV above its operating level, can only fall through the
+   photocurrent, so the amplifier stays low for hundreds of microseconds. tt: 3 failed windows
+   (was 1). Dropped.
+2. The photoreceptors (pixel and replica) stay biased through sleep, so pd and the amplifier keep
+   their operating point. A wake from sleep then leaves the photoreceptor alone, but the function
+   scenario starts from power-up: the amplifier output overshoots its final level by about 75 mV
+   as the supply comes up and the last part settles with tau = Cm n UT / iph, 27 us at 0.25 nA with
+   the 200 fF Miller capacitor. 6 mV of it was left at reset release (60 us), enough for one OFF
+   event at tt, ff_hot and ss_cold at k = 1/4.
+3. As 2, with the Miller capacitor at 100 fF (tau 14 us at 0.25 nA). Every window passed except
+   both 20% windows at ff_hot and k = 4: a2 sat 180 mV above its set point, A2's input kept 73 mV
+   of Vsd and the chain's gain collapsed. A2's stage ran at several times its set current there,
+   and its strong-inversion load gave it a gain that grows as the square root of that current.
+4. As 3, with preamps whose gain does not follow their current: an lvt PMOS input 40/1 over two
+   stacked diode-connected lvt NMOS 40/0.5, both in weak inversion, at 0.15 uA a stage, with the
+   input wells of A1 and A2 on vdd, and C1/C2 = 12. The stage gain is the ratio of the stack's
+   slope to the input's and stays within 0.1 dB from 10 pA to 10 nA. The chain then gave
+   27.4 dB (ff_cold) to 30.4 dB (ss_hot), and ss_cold at k = 1/4 gave no event for either 20% step.
+5. As 4 with C1/C2 = 14. Every row met at the five corners, local_range included, but diff
+   drifted up to 100 mV toward OFF in the wake interval at ss_hot and k = 1/4 (the photoreceptor's
+   power-up tail), 5 mV short of an event.
+6. As 5 with the Miller capacitor at 72 fF (tau 10 us at 0.25 nA). The drift at ss_hot and
+   k = 1/4 fell to 42 mV. The reviewer of the change then showed, and a run confirmed, that the
+   level loops lose phase margin as the pixel moves off the background (44.2 deg at ff_hot and
+   k = 1/4 with 3.2 pF on each replica output). The compensation is now 4.6 pF, for 49 deg or more
+   from k = 1/4 to 10 at every corner; the project rows local_level1_phase_margin and
+   local_level2_phase_margin hold it at 1/4 and 4.
+
+Single-device figures behind the stacked load, at 0.3 uA and 0 C to 70 C: the two stacked 40/0.5
+devices take 71 to 89 mV per e-fold of current and sit at 0.58 V (ff_hot) to 0.84 V (ss_cold); the
+40/1 input takes 44 to 50 mV per e-fold. The input's slope hardly follows temperature while the
+stack's follows UT, so the stage gain still rises from 1.6 (cold) to 1.9 (hot). The set-point stacks
+in bias_gen are the same devices at twice the width at the bench's 300 nA, and each vldc line is
+fed 0.3 uA by a stacked copy of them.
+
+The pixel's chain gain with k (a copy of the gain bench with the pixel at k times the replica, 1 nA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - k = 1/4
+     - k = 1
+     - k = 4
+     - k = 10
+   * - tt
+     - 30.8 dB
+     - 30.2 dB
+     - 29.7 dB
+     - 29.4 dB
+   * - ss_cold
+     - 29.7 dB
+     - 29.1 dB
+     - 28.7 dB
+     - 28.7 dB
+   * - ss_hot
+     - 32.1 dB
+     - 31.6 dB
+     - 30.8 dB
+     - 30.0 dB
+   * - ff_cold
+     - 29.5 dB
+     - 28.8 dB
+     - 28.6 dB
+     - 28.6 dB
+   * - ff_hot
+     - 32.1 dB
+     - 31.6 dB
+     - 30.7 dB
+     - 29.1 dB
+
+These were taken with the 100 fF Miller capacitor and 3.2 pF replica compensation, neither of
+which sets the settled gain. The 40/1 input is in moderate inversion at 0.15 uA, so the gain
+still falls a little as the pixel's stages carry more current.
+
+The goal of 1/10 to 10 was run once at the five corners with the 72 fF capacitor. In the function
+scenario k = 10 passes everywhere, and k = 1/10 fails at every corner with one OFF event in the
+wake interval. That is the power-up case of attempt 2 at 0.1 nA (tau 25 us at 27 C): the pixel's
+amplifier has not settled at reset release, 50 us after the supply came up. In the wake bench
+(400 us of sleep, then en) with the pixel at k times the replica, a1 and a2 settle within 30 mV in
+4.2 to 8.9 us at k = 1/4 and 2.4 to 3.0 us at k = 4 and 10, with no event; at k = 1/10 they take
+7 to 11 us and stay quiet except at ss_hot, where a2, which falls in sleep and is recharged only by
+its own stage current into C1, takes 42 us and two events follow reset release. An integrator must
+allow about five photoreceptor time constants of the darkest pixel (Cm n UT / iph) between
+power-up and the first reset release.
+
+Mismatch on the function
+------------------------
+
+The project row function_mismatch runs the function scenario at 1 nA and tt for 10 fixed-seed
+mismatch samples; every sample passed. From the op bench with 30 samples at tt and 1 nA, the
+pixel's a1 sits 2.5 mV (mean) from vodc1 with a sigma of 10.1 mV, and a2 -2.7 mV from vodc2 with
+a sigma of 17.8 mV (the first cut had 17 and 35 mV). The same 30 samples at the window's corners,
+taken at the gates of the operating-point table (doc/operating_point.rst):
+
+* A1 input Vsd, ff_hot, 10 pA, k = 1/4: 0.152 V mean, 0.139 V lowest (0.15 V gate at nominal).
+* A2 input Vsd, ff_hot, 10 nA, k = 4: 0.204 V mean, 0.162 V lowest; 10 pA: 0.185 V lowest.
+* vdd - vldc2, ss_cold, 10 nA: 0.312 V lowest; vdd - vldc1: 0.393 V lowest (0.2 V gate).
+
+Whole-scene changes
+-------------------
+
+The global bench (``make global``) steps pixel and replica together by +20% and back, 2 ms each,
+at 10 pA and 1 nA. At all five corners no event came in either window, and diff moved at most
+2.7 mV from vref, most of it the reset pedestal. The level loops cross unity gain at 0.80 to
+1.08 MHz (loops bench, k = 1), so they take up a change of the whole scene within microseconds,
+and the channel reports only light that changes against the replica's.
+
+Bench repairs
+-------------
+
+* The threshold bench's ramp was 1% every 5 us, which the chain lags by about 10 us. It is now 1%
+  every 25 us. At tt it read 11.60% with the 100 fF Miller capacitor (ramps of 5 and 10 ms gave
+  11.39% and 11.27%, about 11.2% for a very slow ramp); on the first cut the old ramp read 13.02%.
+* The gain bench waited 1 ms at 10 pA, after which pr had reached only 69% of its step at ss_hot
+  with the 200 fF Miller capacitor. It now waits 2 ms (scaled as 1/iph) and prints
+  pr_settled_pct, 99.1 at ss_hot and 10 pA with the 100 fF capacitor.

@@ -98,3 +98,141 @@ state of the first cut, from the schematic sign-off run named in the README.
        over temperature takes most of the room at the hot corners.
      - noise_margin (project row, five sigma), open: 5.3 sigma at tt and 1 nA, 2.9 at ss_hot and
        1 nA. Listed in signoff/pending; the design notes give the five attempts.
+
+Review of the change for pixels away from the background
+--------------------------------------------------------
+
+The first cut failed the function scenario with its pixel at 1/4 and 4 times the replica's
+photocurrent. The three findings of that reading of the first cut, and three bench repairs found
+with them, are rows 12 to 17. The change that answers them (stacked weak-inversion preamp loads at
+0.15 uA a stage with both input wells on vdd, C1/C2 = 14, photoreceptors biased through sleep with
+a smaller Miller capacitor) was then given, with the specification and the plan, to a reviewer
+who had no part in it. The reviewer worked cases by hand and with single-device and small-block
+runs on the kit's models, not with the project's benches; its findings are rows 18 to 26, each
+with what was done about it. The Miller capacitor and the level-loop compensation took their
+final values (72 fF, 4.6 pF) after this review. Status is from the schematic run named in the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 12
+     - A pixel at half the replica's light (tt, 1 nA) gives no event for a +20% or a -20% step,
+       because a weak-inversion input over a strong-inversion diode load has a gain that grows as
+       the square root of its current, and a pixel off the background runs its stages at other
+       currents.
+     - blocker for an imager
+     - Each preamp is an lvt PMOS input (40/1) over two stacked diode-connected lvt NMOS (40/0.5),
+       both in weak inversion, so the gain is a ratio of slopes. Gain moved from A1 A2 (4.8 to
+       about 3) to C1/C2 (8 to 14).
+     - local_range (1/4 and 4 times, 1 nA, every corner), met. The gain from pr to diff moves by
+       0.5 to 1.5 dB between k = 1/4 and 4 (design notes).
+   * - 13
+     - After wake a pixel off the background fires in the wake interval, because only a pixel
+       identical to the replica cancels its settling against the replica's, and pd fell to 0.2 V
+       in sleep.
+     - serious
+     - The photoreceptors stay biased through sleep and keep their operating point. The
+       power-up tail settles with Cm n UT / iph, so the Miller capacitor went from 200 fF to 72 fF.
+     - local_range and wake_quiet, met. Diff drifts at most 42 mV after reset release at
+       k = 1/4 (ss_hot). At k = 1/10 the power-up case still fires (row 19).
+   * - 14
+     - A +-20% step seen by pixel and replica together gives no event: the level loops take it up
+       within microseconds.
+     - serious (undocumented)
+     - Stated in the README with the global bench's figures. A slow-hold mode would report it and
+       is beyond the specification.
+     - global bench (no row): no event at any corner, 10 pA and 1 nA; level loops cross unity
+       gain at 0.80 to 1.08 MHz.
+   * - 15
+     - The noise bench took the replica's photocurrent from a noiseless source, although the
+       replica's noise reaches the pixel through the level loops (5.30 to 4.98 sigma at tt, 1 nA,
+       on the first cut).
+     - minor (row open)
+     - A second weak-inversion device carries the replica's photocurrent with its shot noise.
+     - noise_margin, open in signoff/pending with its best figure.
+   * - 16
+     - The threshold bench's ramp (1% every 5 us) was not slow against the chain, whose lag of
+       about 10 us read 13.02% at tt against 10.86% for a ramp ten times slower.
+     - minor
+     - 1% every 25 us. The remaining lag costs about 0.4% of contrast and is stated in the bench.
+     - threshold_sigma, met (0.52%).
+   * - 17
+     - Stale comments: the gain bench's settling time and the step bench's latency note.
+     - minor
+     - The gain bench waits 2 ms at 10 pA and prints pr_settled_pct (99.1 at ss_hot); both comments
+       say what the runs show.
+     - gain, met.
+   * - 18
+     - Wake from sleep at k = 1/10 (goal, not a row): a2 of the pixel falls in sleep and recharges
+       C1 only through its own A2 current (about 8 nA), so it is still 38 mV low at reset release
+       at ss_hot by the reviewer's model, 540 mV on diff.
+     - serious for the goal
+     - None yet. At 1/4 and 4, the row's range, a2 settles within 9 us.
+     - A copy of the wake bench with the pixel at k, run outside the rows: at k = 1/10 and ss_hot
+       a2 took 42 us and two events followed reset release; 7 to 11 us and none elsewhere.
+   * - 19
+     - Power-up at k = 1/10 (goal): the photoreceptor's power-up tail at 0.1 nA is not settled at
+       reset release, 60 us after the supply ramp.
+     - serious for the goal
+     - None in the circuit. An integrator allows about five photoreceptor time constants of the
+       darkest pixel between power-up and the first reset release (README).
+     - local_range at k = 1/10 run once at the five corners: one to three OFF events in the wake
+       interval at each.
+   * - 20
+     - The proposal's own failing case (ss_cold, k = 1/4, C1/C2 = 12) was left unexplained; the
+       reviewer computed a gain high enough for both 20% steps.
+     - serious
+     - Explained by a run: diff had drifted 27 mV toward OFF from the photoreceptor's power-up
+       tail before the +20% step, which then stopped 1 mV short of von. C1/C2 = 14 and the 72 fF
+       capacitor (drift 42 mV at worst, was 100 mV at ss_hot) leave room.
+     - local_range at ss_cold and ss_hot, met.
+   * - 21
+     - The 40/1 input is in moderate inversion at 0.15 uA, so the stage gain still falls as its
+       current rises; the shared-line loss grows with the pixel's A2 current.
+     - minor
+     - Accepted. The input cannot be wider without losing A1's Vsd at ff_hot, 10 pA, k = 1/4.
+     - Gain with the pixel at k = 1/4, 1, 4, 10 (1 nA, five corners): 28.6 to 32.1 dB (design
+       notes); local_range, met.
+   * - 22
+     - A2's input keeps only 0.12 V of Vsd at ff_hot and k = 10 (goal).
+     - minor
+     - Accepted for the goal. At k = 4 the operating-point table gives 0.225 V (10 pA).
+     - Operating-point table at k = 4; local_range at k = 10 passes at every corner.
+   * - 23
+     - With the new stacks the lower bound on pr applies at the cold corners too, so the Vsd gate at
+       10 pA must cover every corner.
+     - minor
+     - The operating-point table's Vsd gates now cover all five corners and k = 1/4, 1 and 4.
+     - doc/operating_point.rst, every gate met.
+   * - 24
+     - The level loops' phase margin falls as the pixel moves off the background, to 44 deg at
+       ss_hot and k = 1/10 by the reviewer's OTA model (the loops bench ran at k = 1 only).
+     - serious
+     - Shown by a run: 44.2 deg at ff_hot and k = 1/4 with 3.2 pF. The replica compensation went
+       to 4.6 pF, which gives 49 deg or more for k = 1/4 to 10 at every corner.
+     - New project rows local_level1_phase_margin and local_level2_phase_margin (1/4 and 4,
+       1 nA), met.
+   * - 25
+     - The smaller Miller capacitor widens the photoreceptor's noise band, so the room for a 5%
+       step at the hot corners shrinks further.
+     - minor (row open)
+     - Accepted: the wake of an off-background pixel needs the shorter time constant.
+     - noise_margin, open (2.35 sigma at ff_hot, 1 nA).
+   * - 26
+     - The plan gives 5 to 10 fF for the Miller capacitor and a 0.5 ms event budget at 10 pA; the
+       first cut had 200 fF, and with a larger capacitor the event at 10 pA and ff_cold would pass
+       the budget.
+     - minor
+     - The capacitor is 72 fF; its size and reasons are in the photoreceptor netlist.
+     - step_latency, met (356 us at worst, ss_cold, 10 pA).
+
+The reviewer did not check the mismatch of the stacked loads, the cascoded feed's headroom or the
+area of the fourteen MIM units. The first two are in the design notes (30-sample mismatch runs)
+and in the operating-point table (feed saturation margins); the area waits for the drawn core.
