@@ -122,8 +122,8 @@ hot corners. At 1 nA about half of the noise power lies between the photorecepto
    replica's photocurrent its shot noise as well, through a second weak-inversion device on pd_rep.
    On the first cut this alone took the margin at tt and 1 nA from 5.30 to 4.98 sigma and at
    ss_hot and 1 nA from 2.89 to 2.75. With the new preamps, C1/C2 = 14 and the 72 fF Miller
-   capacitor the margin is 4.22 sigma at tt and 1 nA, 5.8 to 9.0 sigma at the cold corners, and
-   2.35 sigma at worst (ff_hot, 1 nA, where diff moves about 1.3 V per unit of ln(iph) against
+   capacitor the margin is 4.20 sigma at tt and 1 nA, 5.8 to 9.0 sigma at the cold corners, and
+   2.32 sigma at worst (ff_hot, 1 nA, where diff moves about 1.3 V per unit of ln(iph) against
    0.76 V at ff_cold). The smaller Miller capacitor widens the photoreceptor's noise band, and the
    stacked loads' slope still rises with temperature, so the hot corners keep the least room.
 
@@ -236,13 +236,16 @@ Mismatch on the function
 
 The project row function_mismatch runs the function scenario at 1 nA and tt for 10 fixed-seed
 mismatch samples; every sample passed. From the op bench with 30 samples at tt and 1 nA, the
-pixel's a1 sits 2.5 mV (mean) from vodc1 with a sigma of 10.1 mV, and a2 -2.7 mV from vodc2 with
-a sigma of 17.8 mV (the first cut had 17 and 35 mV). The same 30 samples at the window's corners,
-taken at the gates of the operating-point table (doc/operating_point.rst):
+pixel's a1 sits 2.1 mV (mean) from vodc1 with a sigma of 8.4 mV, and a2 -2.5 mV from vodc2 with
+a sigma of 14.8 mV (the first cut had 17 and 35 mV). The same 30 samples at the window's corners,
+at the gates of the operating-point table (doc/operating_point.rst), with the lowest sample:
 
-* A1 input Vsd, ff_hot, 10 pA, k = 1/4: 0.152 V mean, 0.139 V lowest (0.15 V gate at nominal).
-* A2 input Vsd, ff_hot, 10 nA, k = 4: 0.204 V mean, 0.162 V lowest; 10 pA: 0.185 V lowest.
-* vdd - vldc2, ss_cold, 10 nA: 0.312 V lowest; vdd - vldc1: 0.393 V lowest (0.2 V gate).
+* A1 input Vsd, ff_hot, 10 pA, k = 1/4: 0.209 V mean, 0.199 V lowest (0.15 V gate at nominal).
+* A2 input Vsd, ff_hot, 10 nA, k = 4: 0.203 V mean, 0.165 V lowest.
+* vdd - vldc2, ss_cold: 0.312 V lowest; vdd - vldc1, ss_cold, 10 nA: 0.345 V lowest (0.2 V gate).
+
+The offsets off the background follow the chain's DC gain: at k = 1/4 and 4 the pixel's a2 sits
+about -110 and +100 mV from vodc2 at tt, which the differencer's reset removes.
 
 Whole-scene changes
 -------------------
@@ -262,3 +265,31 @@ Bench repairs
 * The gain bench waited 1 ms at 10 pA, after which pr had reached only 69% of its step at ss_hot
   with the 200 fF Miller capacitor. It now waits 2 ms (scaled as 1/iph) and prints
   pr_settled_pct, 99.1 at ss_hot and 10 pA with the 100 fF capacitor.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside the locked configuration, at crossings the
+specification's ranges allow: ss at 1.98 V and ff at 1.62 V (0 C and 70 C), sf and fs at both
+temperatures, and passives against transistors (ss, 70 C with low R and C; ff, 70 C with high R
+and C). The scratch configuration includes signoff/channel.toml and adds these corners; it is not
+kept in the project.
+
+The first run, on the design before the photoreceptor's follower was widened, failed at fs and
+1.62 V at 10 pA: A1's input kept 45 mV of Vsd at 70 C, the gain row read 24.4 dB (70 C) and
+25.9 dB (0 C), and a 20% step gave no event. The set point follows the NMOS corner (two stacked
+diodes, so twice the threshold shift) while the input's Vsg follows the PMOS corner, and only fs
+adds the two. The follower (XMsf) went from 4/1 to 32/1, which raises pr by about 70 mV. After it:
+
+* gain at 10 pA and 1 nA over the eleven crossings and the five corners: 27.5 dB (fs, 1.62 V,
+  0 C, 10 pA) to 32.0 dB (ss, 1.98 V, 70 C);
+* 20% and 5% steps at 10 pA at both fs, 1.62 V crossings: events in 256 to 491 us, no wrong or
+  small-step event; these are kept as rows in signoff/crossed.toml, which CI runs;
+* at every crossing, 1 nA: loops 57.8 deg or more (level loops) and 68.8 deg or more
+  (photoreceptor), level errors 4.4 mV at most, wake 3.4 us at most with no event, 20% steps
+  fire in 4.2 to 7.3 us and 5% steps give none;
+* local_range at fs_hot, fs_cold_lv, ff_hot_lv and sf_hot (k = 1/4 and 4): no failed window.
+
+What stays thin at the crossings, with no row missed: A1's input Vsd at fs, 1.62 V, 70 C and 10 pA
+is 0.094 V (0.050 V at k = 1/4), A2's input Vsd at the same corner, 10 nA and k = 4 is 0.095 V,
+and the ON comparator's input pair sits 25 mV inside triode at fs, 70 C while diff rests at vref.

@@ -224,14 +224,33 @@ README.
        step at the hot corners shrinks further.
      - minor (row open)
      - Accepted: the wake of an off-background pixel needs the shorter time constant.
-     - noise_margin, open (2.35 sigma at ff_hot, 1 nA).
+     - noise_margin, open (2.32 sigma at ff_hot, 1 nA).
    * - 26
      - The plan gives 5 to 10 fF for the Miller capacitor and a 0.5 ms event budget at 10 pA; the
        first cut had 200 fF, and with a larger capacitor the event at 10 pA and ff_cold would pass
        the budget.
      - minor
      - The capacitor is 72 fF; its size and reasons are in the photoreceptor netlist.
-     - step_latency, met (356 us at worst, ss_cold, 10 pA).
+     - step_latency, met (353 us at worst, ss_cold, 10 pA).
+
+A later run at crossed corners, outside the review, added one more case:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 27
+     - fs at 1.62 V and 10 pA: the set point follows the slow NMOS while A1's input Vsg follows the
+       fast PMOS, so A1's input kept 45 mV of Vsd at 70 C, the gain read 24.4 dB and a 20% step
+       gave no event.
+     - serious
+     - The photoreceptor's follower is 32/1 (was 4/1), which raises pr by about 70 mV.
+     - Rows in signoff/crossed.toml (gain and steps at 10 pA, fs at 1.62 V, 0 C and 70 C), met.
 
 The reviewer did not check the mismatch of the stacked loads, the cascoded feed's headroom or the
 area of the fourteen MIM units. The first two are in the design notes (30-sample mismatch runs)

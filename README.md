@@ -7,9 +7,12 @@ It is built on SKY130 1.8 V devices with the kit's MIM capacitors, and runs from
 over 0 to 70 C.
 
 A feedback log photoreceptor drives two preamplifiers (A1, A2), whose output levels are held by
-a replica of the chain under two level loops. A capacitive differencer amplifies the change since
-the last reset, and two comparators detect ON and OFF. The bench resets the differencer after
-each event.
+a replica of the chain under two level loops. Each preamp is a weak-inversion PMOS input over two
+stacked weak-inversion diode loads, so its gain (1.6 to 1.9) does not follow its current, and a
+pixel at 1/4 to 4 times the replica's light works as one at the replica's light. A capacitive
+differencer (C1/C2 = 14) amplifies the change since the last reset, and two comparators detect ON
+and OFF. The bench resets the differencer after each event. The photoreceptors stay biased while
+the channel sleeps, so a wake does not disturb them.
 
 ```
  pd ──► PHOTORECEPTOR ─pr─► A1 ─a1─► A2 ─a2─┤C1├─fg─► DIFFERENCER ─diff─┬─► COMPARATOR ON  ─► on
@@ -23,36 +26,57 @@ each event.
 ## Results
 
 Schematic figures from ngspice, worst case over the five corners of the specification (tt,
-ss and ff at 0 C and 70 C), from `signoff run signoff/channel.toml` in `bash .ci/run` on a clean
-clone at commit 73c2ea5. The core is not drawn yet, so no figure comes from an extracted layout.
+ss and ff at 0 C and 70 C), from `signoff run signoff/channel.toml` and
+`signoff run signoff/crossed.toml` in `bash .ci/run` on a clean clone at commit COMMIT. The core is
+not drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
-| step_latency (20% step gives its event) | at most 2000 us | 643.5 us | ff_cold, 10 pA, 0.8 |
+| step_latency (20% step gives its event) | at most 2000 us | 352.6 us | ss_cold, 10 pA, 1.2 |
 | step_polarity (events of the other polarity) | 0 | 0 | every corner and background |
 | step_small (events after a 5% step) | 0 | 0 | every corner and background |
-| gain (pr to diff) | 27 to 33 dB | 29.23 to 32.16 dB | ff_cold / ss_hot |
-| level_a1 (A1 output from its set point) | at most 30 mV | 4.28 mV | ss_cold |
-| level_a2 (A2 output from its set point) | at most 30 mV | 3.96 mV | ff_hot |
-| wake_settle (enable to A1, A2 within 30 mV, 1 nA) | at most 20 us | 2.57 us | ss_hot |
+| gain (pr to diff) | 27 to 33 dB | 28.74 to 31.66 dB | ff_cold, 10 pA / ss_hot, 1 nA |
+| level_a1 (A1 output from its set point) | at most 30 mV | 4.39 mV | ff_hot |
+| level_a2 (A2 output from its set point) | at most 30 mV | 4.14 mV | ss_cold |
+| wake_settle (enable to A1, A2 within 30 mV, 1 nA) | at most 20 us | 3.44 us | ss_hot |
 | wake_quiet (events after reset release) | 0 | 0 | every corner |
-| wake_settle_fast (stretch) | at most 5 us | 2.57 us | ss_hot |
-| threshold_sigma (ON threshold, 30 samples) | at most 3% | 0.53% | tt |
-| supply_current (awake at 1 nA, bench currents included) | at most 25 uA | 13.4 uA | tt |
-| photoreceptor_phase_margin | at least 45 deg | 80.9 deg | ff_cold, 10 nA |
-| level1_phase_margin | at least 45 deg | 52.5 deg | ff_cold, 10 pA |
-| level2_phase_margin | at least 45 deg | 48.7 deg | ff_cold, 10 pA |
-| differencer_phase_margin | at least 45 deg | 92.8 deg | ff_cold, 1 nA |
+| wake_settle_fast (stretch) | at most 5 us | 3.44 us | ss_hot |
+| threshold_sigma (ON threshold, 30 samples) | at most 3% | 0.51% | tt |
+| supply_current (awake at 1 nA, bench currents included) | at most 25 uA | 12.8 uA | tt |
+| photoreceptor_phase_margin | at least 45 deg | 69.3 deg | ff_cold, 10 nA |
+| level1_phase_margin | at least 45 deg | 60.6 deg | ff_cold, 10 pA |
+| level2_phase_margin | at least 45 deg | 60.5 deg | ff_cold, 10 pA |
+| differencer_phase_margin | at least 45 deg | 96.9 deg | ff_cold, 10 nA |
 | function_typical (failed windows, 3 backgrounds) | 0 | 0 | tt |
 | function_corners (failed windows, 1 nA) | 0 | 0 | every corner |
 | model_gain (model against transistors) | at most 1.5 dB | not measured | the model is not built |
-| noise_margin (project row: 5% step to threshold, in rms noise) | at least 5 | **2.89, unmet** | ss_hot, 1 nA |
+| local_range (project row: pixel at 1/4 and 4 times the replica, 1 nA) | 0 failed windows | 0 | every corner |
+| function_mismatch (project row: 10 mismatch samples, 1 nA) | 0 failed windows | 0 | tt |
+| local_level1_phase_margin (project row: k = 1/4 and 4) | at least 45 deg | 53.3 deg | ff_cold, k = 4 |
+| local_level2_phase_margin (project row: k = 1/4 and 4) | at least 45 deg | 49.2 deg | ff_hot, k = 1/4 |
+| noise_margin (project row: 5% step to threshold, in rms noise) | at least 5 | **2.32, unmet** | ff_hot, 1 nA |
+| gain_crossed (fs at 1.62 V, 0 C and 70 C, 10 pA) | 27 to 33 dB | 27.48 dB | fs_cold_lv |
+| step rows at the same crossings, 10 pA | as the step rows | 490.7 us, 0, 0 | fs_cold_lv |
 
 Every row of the specification is met on the schematic except model_gain, whose model is not
-built yet. The project's own noise row is unmet at the hot corners (5.3 at tt and 1 nA). Both
-stand in `signoff/pending`, with the drawn core, the model and the layout fault, so the run ends
-in SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off. The two planted circuit faults
+built yet. The project's own noise row is unmet at the hot corners. Both stand in
+`signoff/pending`, with the drawn core, the model and the layout fault, so the run ends in
+SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off. The two planted circuit faults
 (C2 of two units, swapped level OTA inputs) are caught by the gain and level_a1 rows.
+
+## What an integrator should know
+
+- The channel reports light that changes against the replica's. When pixel and replica see the
+  same +-20% step (the whole scene changes), the level loops, which cross unity gain at 0.8 to
+  1.1 MHz, take it up within microseconds, and no event comes out: the global bench gave none at
+  any corner at 10 pA or 1 nA, with diff within 2.7 mV of vref.
+- A pixel at 1/4 to 4 times the replica's light is covered by the local_range row. At 10 times it
+  also passes; at 1/10 it fires once in the wake interval after power-up, and after a sleep it
+  fires at ss_hot only (doc/design_notes.rst).
+- The photoreceptors are not cut by en, so the channel draws their bias in sleep (two loop
+  amplifiers of 0.1 uA each and the ib_pr reference). After power-up, allow about five
+  photoreceptor time constants of the darkest pixel, Cm n UT / iph with Cm = 72 fF (about 50 us at
+  0.25 nA), before the first reset release.
 
 ## Running it
 
@@ -63,6 +87,8 @@ repository.
 
 ```
 make function CORNER=tt      # the channel's main bench: the whole scenario at 10 pA, 1 nA and 10 nA
+make local_range CORNER=tt   # the same with the pixel at 1/4 and 4 times the replica's 1 nA
+make global CORNER=tt        # pixel and replica step together (no row)
 bash .ci/run                 # installs what the tests use, then runs make test
 ```
 
@@ -76,7 +102,7 @@ CORNER=ss_cold`), and `make op-table` rewrites `doc/operating_point.rst`.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | pd, pd_rep | inout | pixel and replica photodiode cathodes |
-| en | in | enable, active high; low cuts every bias current |
+| en | in | enable, active high; low cuts every bias current but the photoreceptors' |
 | rst | in | differencer reset, active high |
 | on, off | out | events, active high, full swing; held low during reset and sleep |
 | ib_pr, ib_diff, ib_cmp | in | 100 nA each, drawn out of the pin (PMOS bias diodes) |
