@@ -173,12 +173,12 @@ at ss_hot and no event for the -20% step at ff_hot. The attempts, each run throu
    from k = 1/4 to 10 at every corner; the project rows local_level1_phase_margin and
    local_level2_phase_margin hold it at 1/4 and 4.
 
-Single-device figures behind the stacked load, at 0.3 uA and 0 C to 70 C: the two stacked 40/0.5
-devices take 71 to 89 mV per e-fold of current and sit at 0.58 V (ff_hot) to 0.84 V (ss_cold); the
-40/1 input takes 44 to 50 mV per e-fold. The input's slope hardly follows temperature while the
-stack's follows UT, so the stage gain still rises from 1.6 (cold) to 1.9 (hot). The set-point stacks
-in bias_gen are the same devices at twice the width at the bench's 300 nA, and each vldc line is
-fed 0.3 uA by a stacked copy of them.
+Single-device figures behind the stacked load, at 0.15 uA and 0 C to 70 C: the two stacked 40/0.5
+devices take 70 to 87 mV per e-fold of current and sit at 0.52 V (ff_hot) to 0.80 V (ss_cold); the
+40/1 input with its well on vdd takes 44 to 47 mV per e-fold. The input's slope hardly follows
+temperature while the stack's follows UT, so the stage gain still rises from about 1.6 (cold) to
+1.85 (hot). The set-point stacks in bias_gen are the same devices at twice the width at the
+bench's 300 nA, and each vldc line is fed 0.3 uA by a stacked copy of them.
 
 The pixel's chain gain with k (a copy of the gain bench with the pixel at k times the replica, 1 nA):
 
@@ -202,32 +202,32 @@ The pixel's chain gain with k (a copy of the gain bench with the pixel at k time
      - 28.7 dB
    * - ss_hot
      - 32.1 dB
-     - 31.6 dB
+     - 31.7 dB
      - 30.8 dB
      - 30.0 dB
    * - ff_cold
      - 29.5 dB
      - 28.8 dB
      - 28.6 dB
-     - 28.6 dB
+     - 28.7 dB
    * - ff_hot
-     - 32.1 dB
+     - 32.2 dB
      - 31.6 dB
      - 30.7 dB
-     - 29.1 dB
+     - 29.0 dB
 
-These were taken with the 100 fF Miller capacitor and 3.2 pF replica compensation, neither of
-which sets the settled gain. The 40/1 input is in moderate inversion at 0.15 uA, so the gain
-still falls a little as the pixel's stages carry more current.
+The 40/1 input is in moderate inversion at 0.15 uA, so the gain still falls a little as the
+pixel's stages carry more current.
 
-The goal of 1/10 to 10 was run once at the five corners with the 72 fF capacitor. In the function
-scenario k = 10 passes everywhere, and k = 1/10 fails at every corner with one OFF event in the
-wake interval. That is the power-up case of attempt 2 at 0.1 nA (tau 25 us at 27 C): the pixel's
-amplifier has not settled at reset release, 50 us after the supply came up. In the wake bench
-(400 us of sleep, then en) with the pixel at k times the replica, a1 and a2 settle within 30 mV in
-4.2 to 8.9 us at k = 1/4 and 2.4 to 3.0 us at k = 4 and 10, with no event; at k = 1/10 they take
-7 to 11 us and stay quiet except at ss_hot, where a2, which falls in sleep and is recharged only by
-its own stage current into C1, takes 42 us and two events follow reset release. An integrator must
+The goal of 1/10 to 10 was run once at the five corners. In the function scenario k = 10 passes
+everywhere, and k = 1/10 fails at every corner: one OFF event in the wake interval at four of them,
+and at ff_cold no event for the +20% step after diff had drifted toward OFF. That is the power-up
+case of attempt 2 at 0.1 nA (tau 25 us at 27 C): the pixel's amplifier has not settled at reset
+release, 50 us after the supply came up. In the wake bench (400 us of sleep, then en) with the
+pixel at k times the replica, a1 and a2 settle within 30 mV in 4.3 to 9.0 us at k = 1/4 and 2.4 to
+3.1 us at k = 4 and 10, with no event; at k = 1/10 they take 7 to 12 us and stay quiet except at
+ss_hot, where a2, which falls in sleep and is recharged only by its own stage current into C1,
+takes 38 us and two events follow reset release. An integrator must
 allow about five photoreceptor time constants of the darkest pixel (Cm n UT / iph) between
 power-up and the first reset release.
 
@@ -252,7 +252,7 @@ Whole-scene changes
 
 The global bench (``make global``) steps pixel and replica together by +20% and back, 2 ms each,
 at 10 pA and 1 nA. At all five corners no event came in either window, and diff moved at most
-2.7 mV from vref, most of it the reset pedestal. The level loops cross unity gain at 0.80 to
+2.7 mV from vref, most of it the reset pedestal. The level loops cross unity gain at 0.79 to
 1.08 MHz (loops bench, k = 1), so they take up a change of the whole scene within microseconds,
 and the channel reports only light that changes against the replica's.
 

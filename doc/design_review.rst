@@ -132,7 +132,7 @@ README.
        both in weak inversion, so the gain is a ratio of slopes. Gain moved from A1 A2 (4.8 to
        about 3) to C1/C2 (8 to 14).
      - local_range (1/4 and 4 times, 1 nA, every corner), met. The gain from pr to diff moves by
-       0.5 to 1.5 dB between k = 1/4 and 4 (design notes).
+       0.9 to 1.5 dB between k = 1/4 and 4 (design notes).
    * - 13
      - After wake a pixel off the background fires in the wake interval, because only a pixel
        identical to the replica cancels its settling against the replica's, and pd fell to 0.2 V
@@ -149,7 +149,7 @@ README.
      - Stated in the README with the global bench's figures. A slow-hold mode would report it and
        is beyond the specification.
      - global bench (no row): no event at any corner, 10 pA and 1 nA; level loops cross unity
-       gain at 0.80 to 1.08 MHz.
+       gain at 0.79 to 1.08 MHz.
    * - 15
      - The noise bench took the replica's photocurrent from a noiseless source, although the
        replica's noise reaches the pixel through the level loops (5.30 to 4.98 sigma at tt, 1 nA,
@@ -176,15 +176,15 @@ README.
      - serious for the goal
      - None yet. At 1/4 and 4, the row's range, a2 settles within 9 us.
      - A copy of the wake bench with the pixel at k, run outside the rows: at k = 1/10 and ss_hot
-       a2 took 42 us and two events followed reset release; 7 to 11 us and none elsewhere.
+       a2 took 38 us and two events followed reset release; 7 to 12 us and none elsewhere.
    * - 19
      - Power-up at k = 1/10 (goal): the photoreceptor's power-up tail at 0.1 nA is not settled at
        reset release, 60 us after the supply ramp.
      - serious for the goal
      - None in the circuit. An integrator allows about five photoreceptor time constants of the
        darkest pixel between power-up and the first reset release (README).
-     - local_range at k = 1/10 run once at the five corners: one to three OFF events in the wake
-       interval at each.
+     - local_range at k = 1/10 run once at the five corners: one OFF event in the wake interval at
+       four, and no event for the +20% step at ff_cold.
    * - 20
      - The proposal's own failing case (ss_cold, k = 1/4, C1/C2 = 12) was left unexplained; the
        reviewer computed a gain high enough for both 20% steps.
@@ -198,7 +198,7 @@ README.
        current rises; the shared-line loss grows with the pixel's A2 current.
      - minor
      - Accepted. The input cannot be wider without losing A1's Vsd at ff_hot, 10 pA, k = 1/4.
-     - Gain with the pixel at k = 1/4, 1, 4, 10 (1 nA, five corners): 28.6 to 32.1 dB (design
+     - Gain with the pixel at k = 1/4, 1, 4, 10 (1 nA, five corners): 28.6 to 32.2 dB (design
        notes); local_range, met.
    * - 22
      - A2's input keeps only 0.12 V of Vsd at ff_hot and k = 10 (goal).

@@ -8,7 +8,7 @@ over 0 to 70 C.
 
 A feedback log photoreceptor drives two preamplifiers (A1, A2), whose output levels are held by
 a replica of the chain under two level loops. Each preamp is a weak-inversion PMOS input over two
-stacked weak-inversion diode loads, so its gain (1.6 to 1.9) does not follow its current, and a
+stacked weak-inversion diode loads, so its gain (1.6 to 1.85) does not follow its current, and a
 pixel at 1/4 to 4 times the replica's light works as one at the replica's light. A capacitive
 differencer (C1/C2 = 14) amplifies the change since the last reset, and two comparators detect ON
 and OFF. The bench resets the differencer after each event. The photoreceptors stay biased while
@@ -27,8 +27,9 @@ the channel sleeps, so a wake does not disturb them.
 
 Schematic figures from ngspice, worst case over the five corners of the specification (tt,
 ss and ff at 0 C and 70 C), from `signoff run signoff/channel.toml` and
-`signoff run signoff/crossed.toml` in `bash .ci/run` on a clean clone at commit COMMIT. The core is
-not drawn yet, so no figure comes from an extracted layout.
+`signoff run signoff/crossed.toml` in `bash .ci/run` on a clean clone at commit c3a1d98. The last
+two rows are at the crossed corners of signoff/crossed.toml (fs at 1.62 V, 0 C and 70 C). The
+core is not drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
@@ -67,12 +68,12 @@ SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off. The two planted ci
 ## What an integrator should know
 
 - The channel reports light that changes against the replica's. When pixel and replica see the
-  same +-20% step (the whole scene changes), the level loops, which cross unity gain at 0.8 to
-  1.1 MHz, take it up within microseconds, and no event comes out: the global bench gave none at
+  same +-20% step (the whole scene changes), the level loops, which cross unity gain at 0.79 to
+  1.08 MHz, take it up within microseconds, and no event comes out: the global bench gave none at
   any corner at 10 pA or 1 nA, with diff within 2.7 mV of vref.
 - A pixel at 1/4 to 4 times the replica's light is covered by the local_range row. At 10 times it
-  also passes; at 1/10 it fires once in the wake interval after power-up, and after a sleep it
-  fires at ss_hot only (doc/design_notes.rst).
+  also passes; at 1/10 the function scenario fails at every corner because of the power-up, and
+  a wake after sleep fires at ss_hot only (doc/design_notes.rst).
 - The photoreceptors are not cut by en, so the channel draws their bias in sleep (two loop
   amplifiers of 0.1 uA each and the ib_pr reference). After power-up, allow about five
   photoreceptor time constants of the darkest pixel, Cm n UT / iph with Cm = 72 fF (about 50 us at
@@ -119,7 +120,7 @@ chan_core also brings pr, a1, a2 and diff out as test pins.
 |---|---|
 | ip/ | one SPICE subcircuit per block: photoreceptor, preamp, differencer, comparator, chan_core, lc_ota, level_ctrl, bias_gen, channel |
 | benches/ | ngspice testbenches, the bench fixture, and the Python that scores event records |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the channel at the locked corners, and two crossed corners), the locked limits and the pending list |
 | tools/ | the operating-point table generator |
 | tests/ | pytest tests of the measurement code; tests/cases holds their input files |
 | doc/ | design review, design notes, operating-point table |
