@@ -11,7 +11,7 @@ Xota2 vodc2 a2_rep vldc2 vbn_lc vdd vss lc_ota
 
 * LOOP COMPENSATION
 * The dominant pole sits on the replica outputs, not on vldc. The line is held by the sources of
-* two preamp inputs (about 70 kOhm), so a pole there would need some 40 pF.
+* two preamp inputs (about 90 kOhm at 0.15 uA a stage), so a pole there would need tens of pF.
 Xc1 a1_rep vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 ; 4.6 pF, 49 deg or more with the pixel at 1/4 to 10 times the replica
 Xc2 a2_rep vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 ; 4.6 pF, as Xc1
 

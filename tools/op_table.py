@@ -118,7 +118,7 @@ def render(table, run):
     out += [grid(["Corner", "Photocurrent", "k"] + LEVELS, rows), ""]
 
     out += ["Saturation margins", "------------------", ""]
-    out.append("Smallest |Vds| - |Vdsat| of each device over the five corners, three photocurrents and three k.")
+    out.append("Smallest ``|Vds| - |Vdsat|`` of each device over the five corners, three photocurrents and three k.")
     out.append("")
     rows = [[name[4:-3], f"{value:.0f}", corner, CURRENT_LABELS[current], ratio]
             for name, value, corner, current, ratio in worst_margins(table)]
