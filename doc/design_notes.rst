@@ -167,7 +167,8 @@ at ss_hot and no event for the -20% step at ff_hot. The attempts, each run throu
    drifted up to 100 mV toward OFF in the wake interval at ss_hot and k = 1/4 (the photoreceptor's
    power-up tail), 5 mV short of an event.
 6. As 5 with the Miller capacitor at 72 fF (tau 10 us at 0.25 nA). The drift at ss_hot and
-   k = 1/4 fell to 42 mV. The reviewer of the change then showed, and a run confirmed, that the
+   k = 1/4 fell to 42 mV (46 mV after the follower was widened for the crossed corners, below).
+   The reviewer of the change then showed, and a run confirmed, that the
    level loops lose phase margin as the pixel moves off the background (44.2 deg at ff_hot and
    k = 1/4 with 3.2 pF on each replica output). The compensation is now 4.6 pF, for 49 deg or more
    from k = 1/4 to 10 at every corner; the project rows local_level1_phase_margin and
@@ -264,7 +265,8 @@ Bench repairs
   11.39% and 11.27%, about 11.2% for a very slow ramp); on the first cut the old ramp read 13.02%.
 * The gain bench waited 1 ms at 10 pA, after which pr had reached only 69% of its step at ss_hot
   with the 200 fF Miller capacitor. It now waits 2 ms (scaled as 1/iph) and prints
-  pr_settled_pct, 99.1 at ss_hot and 10 pA with the 100 fF capacitor.
+  pr_settled_pct, 99.1 at ss_hot and 10 pA with the 100 fF capacitor and 99.8 with the final
+  72 fF capacitor.
 
 Crossed corners
 ---------------

@@ -140,7 +140,7 @@ README.
      - serious
      - The photoreceptors stay biased through sleep and keep their operating point. The
        power-up tail settles with Cm n UT / iph, so the Miller capacitor went from 200 fF to 72 fF.
-     - local_range and wake_quiet, met. Diff drifts at most 42 mV after reset release at
+     - local_range and wake_quiet, met. Diff drifts at most 46 mV after reset release at
        k = 1/4 (ss_hot). At k = 1/10 the power-up case still fires (row 19).
    * - 14
      - A +-20% step seen by pixel and replica together gives no event: the level loops take it up
@@ -166,7 +166,7 @@ README.
    * - 17
      - Stale comments: the gain bench's settling time and the step bench's latency note.
      - minor
-     - The gain bench waits 2 ms at 10 pA and prints pr_settled_pct (99.1 at ss_hot); both comments
+     - The gain bench waits 2 ms at 10 pA and prints pr_settled_pct (99.8 at ss_hot); both comments
        say what the runs show.
      - gain, met.
    * - 18
@@ -191,7 +191,7 @@ README.
      - serious
      - Explained by a run: diff had drifted 27 mV toward OFF from the photoreceptor's power-up
        tail before the +20% step, which then stopped 1 mV short of von. C1/C2 = 14 and the 72 fF
-       capacitor (drift 42 mV at worst, was 100 mV at ss_hot) leave room.
+       capacitor (drift 46 mV at worst, was 100 mV at ss_hot) leave room.
      - local_range at ss_cold and ss_hot, met.
    * - 21
      - The 40/1 input is in moderate inversion at 0.15 uA, so the stage gain still falls as its
