@@ -2,12 +2,23 @@ CONFIG := signoff/channel.toml
 CORNER ?= tt
 BENCHES := step gain level wake threshold supply loops function local_range noise
 
-.PHONY: test pytest signoff pending op-table global $(BENCHES)
+.PHONY: test pytest signoff pending op-table global layout layout-png $(BENCHES)
 
-test: pytest pending signoff
+test: pytest pending layout signoff
 
 pytest:
 	python3 -m pytest -q tests
+
+# chan_core drawn from the kit's generators into build/layout (mag, gds and the device cells)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/chan_core.tcl </dev/null >magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	@test -s build/layout/chan_core.gds || { echo "layout: no chan_core.gds written" >&2; exit 1; }
+
+# the layout picture in doc/, from the built GDS
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/chan_core.gds doc/chan_core_layout.png
 
 # every configuration; a run that ends in FAIL or ERROR exits non-zero
 signoff:

@@ -9,8 +9,18 @@ Vbreak_pr x_pr y_pr dc 0 ac 0
 Iinject_pr 0 x_pr dc 0 ac 0
 Xa1 pr a1 x_lc1 vdd 0 preamp
 Xa2 a1 a2 x_lc2 vdd 0 preamp
-Cw_a1 a1 0 5f
-Cw_a2 a2 0 3f
+
+* PIXEL WIRING
+* Total capacitance of each node in the extracted core (make layout; signoff extract), rounded
+* up, because the blocks here are schematics. fg's share to a2 and diff adds to C1 and C2.
+Cw_pd pd 0 13f
+Cw_amp y_pr 0 18f
+Cw_pr pr 0 28f
+Cw_a1 a1 0 40f
+Cw_a2 a2 0 76f
+Cw_fg_a2 y_diff a2 26f
+Cw_fg_diff y_diff diff 3f
+Cw_fg y_diff 0 8f
 
 * DIFFERENCER, BROKEN AT THE AMPLIFIER INPUT
 * Lbias closes the loop at DC only (1 Hz against C2), standing in for the reset that sets fg.
@@ -22,7 +32,7 @@ Iinject_diff 0 x_diff dc 0 ac 0
 Lbias diff y_diff 1e12
 Xon von diff on 0 ib_cmp vdd 0 comparator
 Xoff diff voff off 0 ib_cmp vdd 0 comparator
-Cw_diff diff 0 3f
+Cw_diff diff 0 55f
 
 * LEVEL CONTROL, BROKEN AT EACH OTA OUTPUT
 * A flat copy of level_ctrl, kept in step with it, because the OTA outputs are inside it.
@@ -33,9 +43,11 @@ Xota1 ib_a1 a1_rep y_lc1 ib_lc vdd 0 lc_ota
 Xota2 ib_a2 a2_rep y_lc2 ib_lc vdd 0 lc_ota
 Xc1 a1_rep 0 sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 Xc2 a2_rep 0 sky130_fd_pr__cap_mim_m3_1 w=48 l=48
-Cw_pr_rep pr_rep 0 2f
-Cw_a1_rep a1_rep 0 3f
-Cw_a2_rep a2_rep 0 3f
+Cw_pd_rep pd_rep 0 1f
+Cw_amp_rep amp_rep 0 2f
+Cw_pr_rep pr_rep 0 4f
+Cw_a1_rep a1_rep 0 5f
+Cw_a2_rep a2_rep 0 5f
 Cw_vldc1 x_lc1 0 20f
 Cw_vldc2 x_lc2 0 20f
 Vbreak_lc1 x_lc1 y_lc1 dc 0 ac 0

@@ -52,17 +52,17 @@ let sat_pr_mn = 1000*(abs(@m.xdut.xcore.xpr.xmn.msky130_fd_pr__nfet_01v8[vds]) -
 echo "sat_pr_mn_mv = $&sat_pr_mn"
 let sat_pr_mp = 1000*(abs(@m.xdut.xcore.xpr.xmp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xpr.xmp.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "sat_pr_mp_mv = $&sat_pr_mp"
-let sat_pr_msf = 1000*(abs(@m.xdut.xcore.xpr.xmsf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xpr.xmsf.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let sat_pr_msf = 1000*(abs(@m.xdut.xcore.xpr.xmsf1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xpr.xmsf1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 echo "sat_pr_msf_mv = $&sat_pr_msf"
 let sat_pr_msk = 1000*(abs(@m.xdut.xcore.xpr.xmsk.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xpr.xmsk.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "sat_pr_msk_mv = $&sat_pr_msk"
-let sat_a1_in = 1000*(abs(@m.xdut.xcore.xa1.xmin.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xa1.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let sat_a1_in = 1000*(abs(@m.xdut.xcore.xa1.xmin1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xa1.xmin1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "sat_a1_in_mv = $&sat_a1_in"
-let sat_a1_load = 1000*(abs(@m.xdut.xcore.xa1.xmtop.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xa1.xmtop.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let sat_a1_load = 1000*(abs(@m.xdut.xcore.xa1.xmtop1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xa1.xmtop1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 echo "sat_a1_load_mv = $&sat_a1_load"
-let sat_a2_in = 1000*(abs(@m.xdut.xcore.xa2.xmin.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xa2.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let sat_a2_in = 1000*(abs(@m.xdut.xcore.xa2.xmin1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xa2.xmin1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "sat_a2_in_mv = $&sat_a2_in"
-let sat_a2_load = 1000*(abs(@m.xdut.xcore.xa2.xmtop.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xa2.xmtop.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let sat_a2_load = 1000*(abs(@m.xdut.xcore.xa2.xmtop1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xa2.xmtop1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 echo "sat_a2_load_mv = $&sat_a2_load"
 let sat_diff_tail = 1000*(abs(@m.xdut.xcore.xdiff.xamp.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xdiff.xamp.xtail.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "sat_diff_tail_mv = $&sat_diff_tail"
@@ -98,9 +98,9 @@ let sat_ota2_load = 1000*(abs(@m.xdut.xlevel.xota2.xmp2.msky130_fd_pr__pfet_01v8
 echo "sat_ota2_load_mv = $&sat_ota2_load"
 let sat_ota2_tail = 1000*(abs(@m.xdut.xlevel.xota2.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xlevel.xota2.xmt.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "sat_ota2_tail_mv = $&sat_ota2_tail"
-let sat_rep_a1_in = 1000*(abs(@m.xdut.xlevel.xa1.xmin.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xlevel.xa1.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let sat_rep_a1_in = 1000*(abs(@m.xdut.xlevel.xa1.xmin1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xlevel.xa1.xmin1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "sat_rep_a1_in_mv = $&sat_rep_a1_in"
-let sat_rep_a2_in = 1000*(abs(@m.xdut.xlevel.xa2.xmin.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xlevel.xa2.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let sat_rep_a2_in = 1000*(abs(@m.xdut.xlevel.xa2.xmin1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xlevel.xa2.xmin1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "sat_rep_a2_in_mv = $&sat_rep_a2_in"
 let sat_feed1 = 1000*(abs(@m.xdut.xbias.xmo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xmo1.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "sat_feed1_mv = $&sat_feed1"

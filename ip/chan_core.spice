@@ -12,19 +12,12 @@ Xoff diff voff off hold vbp_cmp vdd vss comparator ; fires when diff rises above
 * hold = rst or not en, so the differencer is reset and the outputs are held low while asleep
 XMsp sleep en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMsn sleep en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMnp1 nor_mid rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series pair, twice the inverter width
-XMnp2 holdb sleep nor_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMnp1a nor_mid rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; series pair, two fingers each, twice the inverter width
+XMnp1b nor_mid rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMnp2a holdb sleep nor_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMnp2b holdb sleep nor_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMnn1 holdb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMnn2 holdb sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMhp hold holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMhn hold holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* WIRE ESTIMATES
-Cw_amp amp vss 2f
-Cw_a1 a1 vss 5f ; A1 to A2 runs across the pixel
-Cw_a2 a2 vss 3f
-Cw_diff diff vss 3f
-Cw_hold hold vss 2f
-Cw_holdb holdb vss 2f
-Cw_sleep sleep vss 2f
 .ends chan_core

@@ -22,9 +22,4 @@ xnor_pa nor_mid second vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29
 xnor_pb out hold nor_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xnor_pa
 xnor_na out second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against leakage
 xnor_nb out hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against leakage
-
-cw_tail tail vss 1f $ schematic estimate
-cw_first_inp first_inp vss 1f $ schematic estimate
-cw_first_out first_out vss 1f $ schematic estimate
-cw_second second vss 1f $ schematic estimate
 .ends comparator

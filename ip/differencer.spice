@@ -8,9 +8,6 @@ xmirror_low mirror_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as
 xmirror_high mirror mirror mirror_mid vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ self-cascode upper half, eight times the aspect
 xsink_low sink_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmirror_low
 xsink_high out mirror sink_mid vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmirror_high
-
-cw_tail tail vss 1f $ schematic estimate
-cw_mirror mirror vss 1f $ schematic estimate
 .ends differencer_amp
 
 * CAPACITORS AND SWITCHES
@@ -41,7 +38,7 @@ xc2 fg diff sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 * leaks about 70 fA to the substrate at ff, 70 C. The switch is split at reset_mid, which is
 * clamped to vref while open, so that diff below vref never forward-biases the p-well next to fg.
 xreset_fg fg hold_fast reset_mid vref sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the dummy
-xdummy fg release fg vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.185 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half of xreset_fg, length trimmed for pedestal
+xdummy fg release fg vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half of xreset_fg, length trimmed for pedestal on the 10 nm steps the generator can draw
 xreset_diff reset_mid hold_late diff vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xreset_fg
 xclamp reset_mid release vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only holds reset_mid
 
@@ -66,16 +63,6 @@ xlate_n hold_late release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 a
 
 * SLEEP CLAMP
 xsleep diff sleep vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only holds diff
-
-cw_fg fg vss 1f $ schematic estimate
-cw_starve starve vss 0.5f $ schematic estimate
-cw_reset_mid reset_mid vss 0.5f $ schematic estimate
-cw_release release vss 1f $ schematic estimate
-cw_fast1 fast1 vss 0.5f $ schematic estimate
-cw_fast2 fast2 vss 0.5f $ schematic estimate
-cw_hold_fast hold_fast vss 1f $ schematic estimate
-cw_hold_late hold_late vss 1f $ schematic estimate
-cw_diff diff vss 2f $ schematic estimate
 .ends differencer_network
 
 * DIFFERENCER

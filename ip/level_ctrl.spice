@@ -15,9 +15,14 @@ Xota2 vodc2 a2_rep vldc2 vbn_lc vdd vss lc_ota
 Xc1 a1_rep vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 ; 4.6 pF, 49 deg or more with the pixel at 1/4 to 10 times the replica
 Xc2 a2_rep vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 ; 4.6 pF, as Xc1
 
-Cw_pr_rep pr_rep vss 2f
-Cw_a1_rep a1_rep vss 3f
-Cw_a2_rep a2_rep vss 3f
+* WIRE ESTIMATES
+* The replica stays schematic, so it carries estimates for its own wiring and for the wiring
+* inside its photoreceptor and preamps (pd, amp, pr and the outputs).
+Cw_pd_rep pd_rep vss 1f
+Cw_amp_rep amp_rep vss 2f
+Cw_pr_rep pr_rep vss 4f
+Cw_a1_rep a1_rep vss 5f
+Cw_a2_rep a2_rep vss 5f
 Cw_vldc1 vldc1 vss 10f
 Cw_vldc2 vldc2 vss 10f
 .ends level_ctrl

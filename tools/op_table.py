@@ -132,7 +132,8 @@ def main(arguments=None):
     parser.add_argument("--output", default="doc/operating_point.rst")
     options = parser.parse_args(arguments)
 
-    command = ["signoff", "sim", options.config, "op", "--at", "iph=" + ",".join(CURRENTS), "--at", "k=" + ",".join(RATIOS)]
+    # the bench reads device operating points by their schematic names, which extraction renumbers
+    command = ["signoff", "sim", options.config, "op", "--schematic", "--at", "iph=" + ",".join(CURRENTS), "--at", "k=" + ",".join(RATIOS)]
     subprocess.run(command, check=True, stdout=subprocess.DEVNULL)
     name = Path(options.config).stem
     try:

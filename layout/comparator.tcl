@@ -1,0 +1,93 @@
+# Comparator, one instance a call. Rows from the bottom: the mirror pair, the gain and NOR
+# nfets, the input pair in a well of its own on tail, the pfets on vdd. Channels between the
+# rows hold metal2 tracks, gate tracks below source and drain tracks, so stubs never cross.
+
+proc draw_comparator {p x0 y0} {
+    set gate {guard 1 topc 1 botc 0}
+    set gap 0.35
+
+    # CHANNEL 0 AND ROW 1: MIRROR PAIR
+    set ch0 [lay::channel [expr {$y0 + $gap}] {vss first_inp first_out}]
+    set y [expr {[dict get $ch0 first_out] + $gap + 0.15}]
+    lay::dev ${p}mirror sky130_fd_pr__nfet_01v8 $x0 $y [concat {w 1 l 12 viagl 100} $gate]
+    lay::dev ${p}sink sky130_fd_pr__nfet_01v8 [lindex $lay::B(${p}mirror) 2] $y [concat {w 1 l 12} $gate]
+
+    # CHANNEL 1 AND ROW 2: GAIN AND NOR PULL-DOWNS
+    set ch1 [lay::channel [expr {[lindex $lay::B(${p}sink) 3] + $gap}] {first_inp - vss second out}]
+    set y [expr {[dict get $ch1 out] + $gap + 0.15}]
+    lay::dev ${p}gain sky130_fd_pr__nfet_01v8 $x0 $y [concat {w 1 l 12 viagl 100} $gate]
+    lay::dev ${p}nor_na sky130_fd_pr__nfet_01v8 [expr {[lindex $lay::B(${p}gain) 2] + 0.5}] $y [concat {w 0.42 l 0.3 viagl 100} $gate]
+    lay::dev ${p}nor_nb sky130_fd_pr__nfet_01v8 [lindex $lay::B(${p}nor_na) 2] $y [concat {w 0.42 l 0.3} $gate]
+
+    # CHANNEL 2 AND ROW 3: INPUT PAIR, FINGERS INP INN INN INP
+    set ch2 [lay::channel [expr {[lindex $lay::B(${p}gain) 3] + $gap}] {hold second - first_out first_inp tail}]
+    set y [expr {[dict get $ch2 tail] + $gap + 0.15}]
+    set x $x0
+    foreach d {inp1 inn1 inn2 inp2} {
+        set ring [expr {$d eq "inp1" ? {viagl 100} : {}}]
+        lay::dev ${p}$d sky130_fd_pr__pfet_01v8_lvt $x $y [concat {w 5 l 5} $ring $gate]
+        set x [lindex $lay::B(${p}$d) 2]
+    }
+
+    # CHANNEL 3 AND ROW 4: PFETS ON VDD
+    set ch3 [lay::channel [expr {[lindex $lay::B(${p}inp1) 3] + $gap}] {inp inn - tail second nor_mid out vdd}]
+    set y [expr {[dict get $ch3 vdd] + $gap + 0.15}]
+    lay::dev ${p}tail sky130_fd_pr__pfet_01v8 $x0 $y [concat {w 1 l 4 nf 2 viagl 100} $gate]
+    lay::dev ${p}load sky130_fd_pr__pfet_01v8 [lindex $lay::B(${p}tail) 2] $y [concat {w 1 l 4} $gate]
+    lay::dev ${p}nor_pa sky130_fd_pr__pfet_01v8 [lindex $lay::B(${p}load) 2] $y [concat {w 1 l 0.5} $gate]
+    lay::dev ${p}nor_pb sky130_fd_pr__pfet_01v8 [lindex $lay::B(${p}nor_pa) 2] $y [concat {w 1 l 0.5} $gate]
+    set ch4 [lay::channel [expr {[lindex $lay::B(${p}tail) 3] + $gap}] {vbp second hold}]
+
+    set width [lindex $lay::B(${p}sink) 2]
+    set top [expr {[dict get $ch4 hold] + $gap}]
+    set lay::S($p) [list [expr {$width - $x0}] [expr {$top - $y0}]]
+
+    # RISER COLUMNS
+    set k 0
+    foreach n {vss first_inp first_out second out hold tail vdd vbp inp inn} {
+        set cx($n) [expr {$x0 + 1.0 + 0.7 * $k}]
+        incr k
+    }
+
+    # TRACKS
+    lay::track [dict get $ch0 vss] [list ${p}mirror.sd0 ${p}sink.sd0 ${p}mirror.b] $cx(vss)
+    lay::track [dict get $ch0 first_inp] [list ${p}mirror.sd1] $cx(first_inp)
+    lay::track [dict get $ch0 first_out] [list ${p}sink.sd1] $cx(first_out)
+
+    lay::track [dict get $ch1 first_inp] [list ${p}mirror.g ${p}sink.g] $cx(first_inp)
+    lay::track [dict get $ch1 vss] [list ${p}gain.sd0 ${p}nor_na.sd0 ${p}nor_nb.sd1 ${p}gain.b ${p}nor_na.b] $cx(vss)
+    lay::track [dict get $ch1 second] [list ${p}gain.sd1] $cx(second)
+    lay::track [dict get $ch1 out] [list ${p}nor_na.sd1 ${p}nor_nb.sd0] $cx(out)
+
+    lay::track [dict get $ch2 hold] [list ${p}nor_nb.g] $cx(hold)
+    lay::track [dict get $ch2 second] [list ${p}nor_na.g] $cx(second)
+    lay::track [dict get $ch2 first_out] [list ${p}gain.g ${p}inn1.sd0 ${p}inn2.sd0] $cx(first_out)
+    lay::track [dict get $ch2 first_inp] [list ${p}inp1.sd0 ${p}inp2.sd0] $cx(first_inp)
+    lay::track [dict get $ch2 tail] [list ${p}inp1.sd1 ${p}inn1.sd1 ${p}inn2.sd1 ${p}inp2.sd1 ${p}inp1.b] $cx(tail)
+
+    lay::track [dict get $ch3 inp] [list ${p}inp1.g ${p}inp2.g] $cx(inp)
+    lay::track [dict get $ch3 inn] [list ${p}inn1.g ${p}inn2.g] $cx(inn)
+    lay::track [dict get $ch3 tail] [list ${p}tail.sd1] $cx(tail)
+    lay::track [dict get $ch3 second] [list ${p}load.sd1] $cx(second)
+    lay::track [dict get $ch3 nor_mid] [list ${p}nor_pa.sd1 ${p}nor_pb.sd0]
+    lay::track [dict get $ch3 out] [list ${p}nor_pb.sd1] $cx(out)
+    lay::track [dict get $ch3 vdd] [list ${p}tail.sd0 ${p}tail.sd2 ${p}load.sd0 ${p}nor_pa.sd0 ${p}tail.b] $cx(vdd)
+
+    lay::track [dict get $ch4 vbp] [list ${p}tail.g ${p}load.g] $cx(vbp)
+    lay::track [dict get $ch4 second] [list ${p}nor_pa.g] $cx(second)
+    lay::track [dict get $ch4 hold] [list ${p}nor_pb.g] $cx(hold)
+
+    # RISERS
+    lay::riser $cx(vss) [dict get $ch0 vss] [dict get $ch1 vss]
+    lay::riser $cx(first_inp) [dict get $ch0 first_inp] [dict get $ch1 first_inp] [dict get $ch2 first_inp]
+    lay::riser $cx(first_out) [dict get $ch0 first_out] [dict get $ch2 first_out]
+    lay::riser $cx(second) [dict get $ch1 second] [dict get $ch2 second] [dict get $ch3 second] [dict get $ch4 second]
+    lay::riser $cx(out) [dict get $ch1 out] [dict get $ch3 out]
+    lay::riser $cx(hold) [dict get $ch2 hold] [dict get $ch4 hold]
+    lay::riser $cx(tail) [dict get $ch2 tail] [dict get $ch3 tail]
+
+    # ACCESS POINTS
+    foreach {n ch edge} [list vss $ch0 bottom inp $ch3 top inn $ch3 top out $ch3 top vdd $ch3 top vbp $ch4 top hold $ch4 top] {
+        lay::access $p $n $cx($n) [dict get $ch $n] $edge $y0 $top
+    }
+}
