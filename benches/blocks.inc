@@ -11,11 +11,19 @@ Xa1 pr a1 x_lc1 vdd 0 preamp
 Xa2 a1 a2 x_lc2 vdd 0 preamp
 
 * PIXEL WIRING
-* Total capacitance of each node in the extracted core (make layout; signoff extract), rounded
-* up, because the blocks here are schematics. fg's share to a2 and diff adds to C1 and C2.
-Cw_pd pd 0 13f
-Cw_amp y_pr 0 18f
-Cw_pr pr 0 28f
+* The extracted core's wiring (make layout; signoff extract), rounded, because the blocks here
+* are schematics: pd to amp adds to Cm, and fg's share to a2 and diff adds to C1 and C2.
+Cw_pd pd 0 5.5f
+Cw_pd_amp pd y_pr 4.6f
+Cw_pd_vdd pd vdd 1f
+Cw_pd_a1 pd a1 1.3f
+Cw_amp y_pr 0 7.1f
+Cw_amp_vdd y_pr vdd 3.4f
+Cw_amp_pr y_pr pr 2.5f
+Cw_pr pr 0 9.4f
+Cw_pr_vdd pr vdd 8.4f
+Cw_pr_vldc1 pr x_lc1 3.5f
+Cw_pr_a1 pr a1 3.1f
 Cw_a1 a1 0 40f
 Cw_a2 a2 0 76f
 Cw_fg_a2 y_diff a2 26f
@@ -32,7 +40,7 @@ Iinject_diff 0 x_diff dc 0 ac 0
 Lbias diff y_diff 1e12
 Xon von diff on 0 ib_cmp vdd 0 comparator
 Xoff diff voff off 0 ib_cmp vdd 0 comparator
-Cw_diff diff 0 55f
+Cw_diff diff 0 56f
 
 * LEVEL CONTROL, BROKEN AT EACH OTA OUTPUT
 * A flat copy of level_ctrl, kept in step with it, because the OTA outputs are inside it.
@@ -43,9 +51,17 @@ Xota1 ib_a1 a1_rep y_lc1 ib_lc vdd 0 lc_ota
 Xota2 ib_a2 a2_rep y_lc2 ib_lc vdd 0 lc_ota
 Xc1 a1_rep 0 sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 Xc2 a2_rep 0 sky130_fd_pr__cap_mim_m3_1 w=48 l=48
-Cw_pd_rep pd_rep 0 1f
-Cw_amp_rep amp_rep 0 2f
-Cw_pr_rep pr_rep 0 4f
+Cw_pd_rep pd_rep 0 5.5f
+Cw_pd_amp_rep pd_rep amp_rep 4.6f
+Cw_pd_vdd_rep pd_rep vdd 1f
+Cw_pd_a1_rep pd_rep a1_rep 1.3f
+Cw_amp_rep amp_rep 0 7.1f
+Cw_amp_vdd_rep amp_rep vdd 3.4f
+Cw_amp_pr_rep amp_rep pr_rep 2.5f
+Cw_pr_rep pr_rep 0 9.4f
+Cw_pr_vdd_rep pr_rep vdd 8.4f
+Cw_pr_vldc1_rep pr_rep x_lc1 3.5f
+Cw_pr_a1_rep pr_rep a1_rep 3.1f
 Cw_a1_rep a1_rep 0 5f
 Cw_a2_rep a2_rep 0 5f
 Cw_vldc1 x_lc1 0 20f

@@ -295,3 +295,76 @@ adds the two. The follower (XMsf) went from 4/1 to 32/1, which raises pr by abou
 What stays thin at the crossings, with no row missed: A1's input Vsd at fs, 1.62 V, 70 C and 10 pA
 is 0.094 V (0.050 V at k = 1/4), A2's input Vsd at the same corner, 10 nA and k = 4 is 0.095 V,
 and the ON comparator's input pair sits 25 mV inside triode at fs, 70 C while diff rests at vref.
+
+Drawn core
+----------
+
+chan_core is drawn by ``layout/chan_core.tcl`` (``make layout``) from the kit's device generators.
+Each block has its own file, and a block's devices sit in rows with metal2 tracks in the channels
+between them, gate tracks below source and drain tracks, so that no two stubs of different nets
+meet. Blocks hand metal3 access points to the top level, which carries them into three channels
+and joins them with metal3 risers at columns given by hand. Every device has its kit guard ring
+as its body tie. The matching that the design asks for:
+
+* C1 (14 units) and C2 (1 unit) are one 3 x 5 array with C2 in the middle and every top plate on
+  fg, one metal4 strap a column. The C1 bottom plates are one metal3 sheet with a hole round C2,
+  whose plate leaves through a via2 onto a metal2 track under the array.
+* Each comparator's input pair is four fingers in one well on tail, in the order inp, inn, inn,
+  inp. The differencer's pair sits side by side with the same generator parameters.
+* xreset_fg and xdummy sit in a p-well tied to vref inside a deep n-well, whose n-well ring is on
+  vdd and merged with the neighbouring wells (nwell.7 wants any other n-well 4.5 um away).
+* fg is one metal2 track of about 11.6 um from xinn's gate to the switch and the dummy, with a
+  4.3 um metal3 drop from the top-plate bar outside the array. Its largest wiring capacitance is
+  25.4 fF to a2 (it adds to C1), then 2.5 fF to diff, 2.4 fF each to vdd and vss and 1.9 fF to
+  vref. Nothing that switches couples to it by more than 0.07 fF.
+
+The core is 90.6 x 67.5 um (6,121 um2), about four times the 1,600 um2 aim. The two comparators
+take 1,460 um2 of it (their 5/5 input fingers and the three 1/12 nfets), the differencer 775 um2,
+and the channels between the blocks most of the rest. We have not tried to pack it tighter.
+
+Failures met while drawing, with cause and fix:
+
+* DRC m3.4 and met3.4 on every riser: a 0.3 um metal3 riser does not enclose a 0.28 um via2 by
+  0.065 um. Risers and access points are 0.4 um wide.
+* DRC licon.2 where two devices of different heights abut: their guard rings' contacts on the
+  shared side land 0.17 um apart at different heights. Such devices stand 0.5 um apart, or the
+  right-hand one has no contacts on that side (``glc 0``).
+* DRC m3.6: a 0.55 um access stub was under the metal3 minimum area. Access stubs are 0.7 um long
+  at least.
+* DRC capm.11 and capm.2b_a: the a2 riser ran 1 um from the differencer's MIM array, and unrelated
+  metal3 must keep 1.34 um from a MIM. The differencer moved 1 um right. Inside the differencer
+  the same rule set the array's pitch (6.2 um columns, rows 4.04 and 4.74 um apart).
+* DRC met3.2 between two access stubs facing each other across the middle channel, which the
+  drawing script's own check missed because it left out the via landings. The check now includes
+  them, and the channel keeps a spare track between the nets reached from below and those from
+  above.
+* LVS, first_inp in a comparator split in two: a riser had vias only at its ends and passed a
+  track of its own net in between. Risers now take every track they join.
+* LVS on the whole flow: the schematics' wire estimates (ideal capacitors) are not allowed there.
+  They left photoreceptor, preamp, differencer, comparator and chan_core, which the extracted
+  netlist now loads. The replica in level_ctrl, which stays schematic, carries estimates for its
+  own nodes, and the loop and noise benches' block netlist (benches/blocks.inc) carries the
+  extracted core's node capacitances.
+* LVS on xdummy: the generator centres the gate on the 5 nm grid and cannot draw l = 0.185 um.
+
+After extraction, with every row re-run on the extracted netlist:
+
+* A1 sat 26 mV above the replica's A1 and A2 16 mV below its replica. The preamps and the
+  follower were drawn with fingers (4, 5 and 5.33 um wide) while the schematic had one device of
+  40 or 32 um, which the kit's models put in another size bin. The schematic now has one device a
+  finger, as drawn, so the replica and the pixel use the same bins and mismatch draws; the level
+  error went back to 1.4 mV at tt.
+* diff rose 80 mV after each reset release at tt (52 mV plus 52 mV of slow settling at ff, 70 C),
+  and at ff, 70 C and 10 pA the channel fired about 120 OFF events after an ON step. The middle
+  channel had diff's track between hold's and sleep's, with 6.9 and 7.5 fF to them. diff now
+  runs between vdd and vss, which left 18 mV of pedestal and 12 mV of settling at tt.
+* That remainder failed the 20% ON step at ff, 0 C (1 nA and 10 pA gave no event). The reset's
+  charge balance was trimmed on the schematic, where a2 carried 3 fF; drawn, C1's bottom plate
+  gives a2 76 fF, so a2 no longer follows fg when the switch opens and the balance moves. Taking
+  out the parasitics of single nets showed that the hold and inverter-chain loads also move it. We
+  re-trimmed xdummy's length on the extracted core, which moves diff by about -0.9 mV for each
+  10 nm: 0.19 um gave 30 mV at tt, 0.45 um gave 7 mV, and 0.5 um (kept) gives pedestal plus
+  settling of -6.0 (ss, 70 C) to 11.6 mV (ff, 0 C), 2.8 mV at tt (step bench, 1 nA, one run a
+  corner). On the schematic, which lacks a2's plate parasitic, the same dummy gives a pedestal of
+  -26.9 mV and 5.0 mV more of settling at tt, so the schematic is no longer the reference for this
+  figure.

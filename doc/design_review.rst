@@ -255,3 +255,44 @@ A later run at crossed corners, outside the review, added one more case:
 The reviewer did not check the mismatch of the stacked loads, the cascoded feed's headroom or the
 area of the fourteen MIM units. The first two are in the design notes (30-sample mismatch runs)
 and in the operating-point table (feed saturation margins); the area waits for the drawn core.
+
+Drawing the core and re-running every row on its extracted netlist added these cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 28
+     - One C1 unit's top plate left off the fg strap in the layout: C1 falls by one fourteenth and
+       the gain by 0.6 dB, which no row would see.
+     - serious
+     - None needed in the design; LVS compares the unit count.
+     - Planted fault open_c1_unit (tests/faults/open_c1_unit.patch) in signoff/chan_core.toml,
+       caught by lvs.
+   * - 29
+     - A schematic-only C2 of two units no longer moves any figure once the benches simulate the
+       extracted core, so the planted gain fault went blind.
+     - serious
+     - The planted fault now wires one C1 unit of the drawn array to diff, in the layout and the
+       schematic alike (C1 thirteen units, C2 two).
+     - Planted fault c2_two_units (build: make layout), caught by the gain row (24.4 dB at tt,
+       1 nA, in a run made while writing it).
+   * - 30
+     - diff's track ran beside hold's and sleep's: 6.9 and 7.5 fF of coupling kicked diff at every
+       reset release, and with C1's plate parasitic on a2 the release left diff 80 mV high at tt.
+       ff, 70 C, 10 pA gave about 120 wrong events; ff, 0 C missed 20% ON steps.
+     - blocker
+     - diff runs between vdd and vss; xdummy's length re-trimmed on the extracted core (0.5 um).
+     - step_latency, step_polarity and step_small on the extracted core at every corner; the step
+       bench prints pedestal_mv and drift_mv.
+   * - 31
+     - Preamps and follower drawn with fingers fall in other model size bins than the one-device
+       schematic: the pixel's A1 sat 26 mV from its replica.
+     - serious
+     - The schematic lists one device a finger, as drawn, so the replica matches the pixel.
+     - level_a1 and level_a2, met on the extracted core.
