@@ -126,6 +126,10 @@ hot corners. At 1 nA about half of the noise power lies between the photorecepto
    2.32 sigma at worst (ff_hot, 1 nA, where diff moves about 1.3 V per unit of ln(iph) against
    0.76 V at ff_cold). The smaller Miller capacitor widens the photoreceptor's noise band, and the
    stacked loads' slope still rises with temperature, so the hot corners keep the least room.
+7. With the core drawn, the noise bench's blocks carry the extracted core's node capacitances
+   (benches/blocks.inc) and the replica the pixel's photoreceptor wiring. The margin is 4.32
+   sigma at tt and 1 nA and 2.61 at worst (ff_hot, 1 nA), in the sign-off run named in the README.
+   This is not a new attempt at the row; the row stays open.
 
 Planted faults
 --------------
@@ -368,3 +372,26 @@ After extraction, with every row re-run on the extracted netlist:
   corner). On the schematic, which lacks a2's plate parasitic, the same dummy gives a pedestal of
   -26.9 mV and 5.0 mV more of settling at tt, so the schematic is no longer the reference for this
   figure.
+
+signoff/chan_core.toml holds one row on chan_core alone, as its kind asks: a wake bench whose
+only devices are the extracted core's. chan_core takes its bias as voltages, which come from the
+bias generator and the level loops, so benches/core_wake.py first takes an operating point of
+the whole channel (schematic bias generator and level control around the extracted core) awake
+and asleep at the same corner, then drives each bias pin through 10 kOhm between those two
+voltages at each en edge. The bias lines therefore step at once, where in the channel they
+recover with the bias generator and the level loops; the row measures the core's own wake (1.6
+to 3.2 us in runs at tt, ss_hot and ff_cold made while writing it), and the channel's wake_settle
+row the whole channel's.
+
+The C2-of-two-units fault was a schematic patch. Once the benches simulate the extracted core it
+moved no figure, so the patch now wires one C1 unit of the drawn array to diff in both the layout
+script and the schematic; the gain row read 24.4 dB at tt and 1 nA with it.
+
+Replica and pixel must settle alike after power-up, or at 10 pA the pixel's A2 creeps against
+the replica's for hundreds of microseconds and the channel fires an ON event in the quiet window
+after the first reset. With the replica's wiring estimates left at a few fF, function_typical
+failed one window at tt and 10 pA (pr 4.4 mV below the replica's at the reset release). The
+extracted pd and pr couple to a1 (1.3 and 3.1 fF) and to vdd, and a1 swings 0.4 V at enable; the
+replica now carries the same couplings, rounded, which left 1.1 mV at the release and no failed
+window. The threshold spread over 30 samples is 1.05% on the extracted core against 0.51% on the
+schematic before the layout; we have not looked for the cause.

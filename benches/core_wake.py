@@ -1,0 +1,158 @@
+"""Wake of chan_core alone, on its extracted netlist, at one corner.
+
+signoff runs this as a command bench (cell chan_core) with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR and SIGNOFF_VDD set. chan_core takes its bias as voltages, so a first operating
+point of the whole channel (schematic bias generator and level control around the extracted
+core) gives each bias pin's voltage awake and asleep. The judged run then holds chan_core
+alone, its bias pins driven through 10 kOhm between those two voltages at each en edge, and goes
+through the wake bench's sequence. It prints settle_us and events as the wake bench does.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import score  # noqa: E402
+
+BIAS_PINS = {"vbp_pr": "ib_pr", "vbn_sf": "ib_sf", "vldc1": "xdut.vldc1", "vldc2": "xdut.vldc2",
+             "vbp_diff": "ib_diff", "vbp_cmp": "ib_cmp"}
+T_SLEEP = 5e-6
+T_WAKE = 405e-6
+T_RELEASE = 425e-6
+T_END = 525e-6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def parse_points(text, names):
+    """The 'NAME_awake = V' and 'NAME_asleep = V' lines of the operating-point run."""
+    points = {}
+    for state in ("awake", "asleep"):
+        for name in names:
+            found = re.findall(rf"^{name}_{state}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+            if len(found) != 1:
+                raise BenchError(f"operating point: {len(found)} lines for {name}_{state}")
+            try:
+                value = float(found[0])
+            except ValueError as error:
+                raise BenchError(f"operating point: {name}_{state} = {found[0]!r} is no number") from error
+            if not -0.5 < value < 2.5:
+                raise BenchError(f"operating point: {name}_{state} = {value} V is outside the supply")
+            points[(name, state)] = value
+    return points
+
+
+def operating_point_deck(root, header, netlist, vdd):
+    prints = []
+    for state, level in (("awake", "{vdd}"), ("asleep", "0")):
+        prints.append(f"alter Ven dc={level}" if state == "asleep" else "")
+        prints.append("op")
+        for pin, node in BIAS_PINS.items():
+            prints.append(f"echo {pin}_{state} = $&v({node})")
+    control = "\n".join(line for line in prints if line)
+    return f"""operating point of the channel, awake and asleep, for chan_core's bias pins
+.include {header}
+.include {netlist}
+.include {root}/ip/photoreceptor.spice
+.include {root}/ip/preamp.spice
+.include {root}/ip/lc_ota.spice
+.include {root}/ip/bias_gen.spice
+.include {root}/ip/level_ctrl.spice
+.include {root}/ip/channel.spice
+.param vdd={vdd}
+Vdd vdd 0 {{vdd}}
+Vstim stim 0 1e-9
+Vstim_rep stim_rep 0 1e-9
+Ven en 0 {{vdd}}
+Vrst rst 0 {{vdd}}
+Xdut pd pd_rep en rst on off ib_pr ib_sf ib_a1 ib_a2 ib_lc ib_diff ib_cmp vref von voff vdd 0 channel
+Con on 0 10f
+Coff off 0 10f
+.include {root}/benches/sources.inc
+.control
+{control}
+.endc
+.end
+"""
+
+
+def wake_deck(header, netlist, vdd, points):
+    sources = []
+    for pin in BIAS_PINS:
+        awake, asleep = points[(pin, "awake")], points[(pin, "asleep")]
+        sources.append(f"V{pin} {pin}_src 0 pwl(0 {awake} {T_SLEEP} {awake} {T_SLEEP + 5e-9} {asleep} "
+                       f"{T_WAKE} {asleep} {T_WAKE + 5e-9} {awake})")
+        sources.append(f"R{pin} {pin}_src {pin} 10k")
+    return f"""core wake: chan_core alone, enable at 1 nA after 400 us of sleep, reset released 20 us later
+.include {header}
+.include {netlist}
+.param vdd={vdd}
+Vdd vdd 0 {{vdd}}
+Bph pd 0 I = 1e-9
+Bdark pd 0 I = 0.5p*pow(2, (temper - 70)/7)
+Cpd pd 0 60f
+{chr(10).join(sources)}
+Vref_src vref_src 0 0.6
+Rref vref_src vref 10k
+Von_src von_src 0 0.495
+Ron von_src von 10k
+Voff_src voff_src 0 0.705
+Roff voff_src voff 10k
+Ven en_src 0 pwl(0 {{vdd}} {T_SLEEP} {{vdd}} {T_SLEEP + 5e-9} 0 {T_WAKE} 0 {T_WAKE + 5e-9} {{vdd}})
+Ren en_src en 1k
+Vrst rst_src 0 pwl(0 {{vdd}} {T_RELEASE} {{vdd}} {T_RELEASE + 5e-9} 0)
+Rrst rst_src rst 1k
+Xdut pd en rst on off vbp_pr vbn_sf vldc1 vldc2 vbp_diff vbp_cmp vref von voff pr a1 a2 diff vdd 0 chan_core
+Con on 0 10f
+Coff off 0 10f
+.tran 0.1u {T_END}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata waves.txt v(en) v(rst) v(on) v(off) v(a1) v(a2)
+.endc
+.end
+"""
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}), see {name}.log")
+    return log
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"core_wake.py: needs signoff's environment ({error})", file=sys.stderr)
+        return 1
+    root = Path.cwd()
+    try:
+        log = simulate(folder, "bias", operating_point_deck(root, header, netlist, vdd))
+        points = parse_points(log, list(BIAS_PINS))
+        simulate(folder, "wake", wake_deck(header, netlist, vdd, points))
+    except BenchError as error:
+        print(f"core_wake.py: {error}", file=sys.stderr)
+        return 1
+    for (pin, state), value in sorted(points.items()):
+        print(f"{pin}_{state} = {value:.4f}")
+    return score.main(["wake", str(folder / "waves.txt"), "--t-en", str(T_WAKE)])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

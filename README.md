@@ -25,55 +25,80 @@ the channel sleeps, so a wake does not disturb them.
 
 ## Results
 
-Schematic figures from ngspice, worst case over the five corners of the specification (tt,
-ss and ff at 0 C and 70 C), from `signoff run signoff/channel.toml` and
-`signoff run signoff/crossed.toml` in `bash .ci/run` on a clean clone at commit c3a1d98. The last
-two rows are at the crossed corners of signoff/crossed.toml (fs at 1.62 V, 0 C and 70 C). The
-core is not drawn yet, so no figure comes from an extracted layout.
+Figures from ngspice, worst case over the five corners of the specification (tt, ss and ff at
+0 C and 70 C), from `signoff run` on signoff/channel.toml, signoff/crossed.toml and
+signoff/chan_core.toml in `bash .ci/run` on a clean clone at commit RUNCOMMIT. chan_core is
+drawn (layout/, `make layout`) and every bench that holds it simulates its extracted netlist
+(capacitance only, from Magic); the level control, bias generator and bench fixture stay
+schematic, which is why signoff's own table says "met on the schematic" for these rows. The loop
+and noise benches break loops inside the blocks, so they simulate the blocks' schematics with
+the extracted core's node capacitances (benches/blocks.inc); the From column says which.
 
-| Row | Limit | Worst | At |
-|---|---|---|---|
-| step_latency (20% step gives its event) | at most 2000 us | 352.6 us | ss_cold, 10 pA, 1.2 |
-| step_polarity (events of the other polarity) | 0 | 0 | every corner and background |
-| step_small (events after a 5% step) | 0 | 0 | every corner and background |
-| gain (pr to diff) | 27 to 33 dB | 28.74 to 31.66 dB | ff_cold, 10 pA / ss_hot, 1 nA |
-| level_a1 (A1 output from its set point) | at most 30 mV | 4.39 mV | ff_hot |
-| level_a2 (A2 output from its set point) | at most 30 mV | 4.14 mV | ss_cold |
-| wake_settle (enable to A1, A2 within 30 mV, 1 nA) | at most 20 us | 3.44 us | ss_hot |
-| wake_quiet (events after reset release) | 0 | 0 | every corner |
-| wake_settle_fast (stretch) | at most 5 us | 3.44 us | ss_hot |
-| threshold_sigma (ON threshold, 30 samples) | at most 3% | 0.51% | tt |
-| supply_current (awake at 1 nA, bench currents included) | at most 25 uA | 12.8 uA | tt |
-| photoreceptor_phase_margin | at least 45 deg | 69.3 deg | ff_cold, 10 nA |
-| level1_phase_margin | at least 45 deg | 60.6 deg | ff_cold, 10 pA |
-| level2_phase_margin | at least 45 deg | 60.5 deg | ff_cold, 10 pA |
-| differencer_phase_margin | at least 45 deg | 96.9 deg | ff_cold, 10 nA |
-| function_typical (failed windows, 3 backgrounds) | 0 | 0 | tt |
-| function_corners (failed windows, 1 nA) | 0 | 0 | every corner |
-| model_gain (model against transistors) | at most 1.5 dB | not measured | the model is not built |
-| local_range (project row: pixel at 1/4 and 4 times the replica, 1 nA) | 0 failed windows | 0 | every corner |
-| function_mismatch (project row: 10 mismatch samples, 1 nA) | 0 failed windows | 0 | tt |
-| local_level1_phase_margin (project row: k = 1/4 and 4) | at least 45 deg | 53.3 deg | ff_cold, k = 4 |
-| local_level2_phase_margin (project row: k = 1/4 and 4) | at least 45 deg | 49.2 deg | ff_hot, k = 1/4 |
-| noise_margin (project row: 5% step to threshold, in rms noise) | at least 5 | **2.32, unmet** | ff_hot, 1 nA |
-| gain_crossed (fs at 1.62 V, 0 C and 70 C, 10 pA) | 27 to 33 dB | 27.48 dB | fs_cold_lv |
-| step rows at the same crossings, 10 pA | as the step rows | 490.7 us, 0, 0 | fs_cold_lv |
+| Row | Limit | Worst | At | From |
+|---|---|---|---|---|
+| step_latency (20% step gives its event) | at most 2000 us | 317.7 us | ff_cold, 10 pA, 1.2 | extracted core |
+| step_polarity (events of the other polarity) | 0 | 0 | every corner and background | extracted core |
+| step_small (events after a 5% step) | 0 | 0 | every corner and background | extracted core |
+| gain (pr to diff) | 27 to 33 dB | 29.51 to 31.68 dB | ff_cold, 10 pA / ff_hot, 10 nA | extracted core |
+| level_a1 (A1 output from its set point) | at most 30 mV | 4.72 mV | ff_hot | extracted core |
+| level_a2 (A2 output from its set point) | at most 30 mV | 4.23 mV | ff_hot | extracted core |
+| wake_settle (enable to A1, A2 within 30 mV, 1 nA) | at most 20 us | 4.31 us | ss_hot | extracted core |
+| wake_quiet (events after reset release) | 0 | 0 | every corner | extracted core |
+| wake_settle_fast (stretch) | at most 5 us | 4.31 us | ss_hot | extracted core |
+| threshold_sigma (ON threshold, 30 samples) | at most 3% | 1.05% | tt | extracted core |
+| supply_current (awake at 1 nA, bench currents included) | at most 25 uA | 12.7 uA | tt | extracted core |
+| photoreceptor_phase_margin | at least 45 deg | 67.6 deg | ff_cold, 10 nA | blocks |
+| level1_phase_margin | at least 45 deg | 60.2 deg | ff_cold, 10 pA | blocks |
+| level2_phase_margin | at least 45 deg | 60.0 deg | ff_cold, 10 pA | blocks |
+| differencer_phase_margin | at least 45 deg | 96.9 deg | ff_cold, 10 nA | blocks |
+| function_typical (failed windows, 3 backgrounds) | 0 | 0 | tt | extracted core |
+| function_corners (failed windows, 1 nA) | 0 | 0 | every corner | extracted core |
+| model_gain (model against transistors) | at most 1.5 dB | not measured | the model is not built | |
+| local_range (project row: pixel at 1/4 and 4 times the replica, 1 nA) | 0 failed windows | 0 | every corner | extracted core |
+| function_mismatch (project row: 10 mismatch samples, 1 nA) | 0 failed windows | 0 | tt | extracted core |
+| local_level1_phase_margin (project row: k = 1/4 and 4) | at least 45 deg | 51.9 deg | ff_cold, k = 4 | blocks |
+| local_level2_phase_margin (project row: k = 1/4 and 4) | at least 45 deg | 48.4 deg | ff_hot, k = 1/4 | blocks |
+| noise_margin (project row: 5% step to threshold, in rms noise) | at least 5 | **2.61, unmet** | ff_hot, 1 nA | blocks |
+| gain_crossed (fs at 1.62 V, 0 C and 70 C, 10 pA) | 27 to 33 dB | 27.61 dB | fs_cold_lv | extracted core |
+| step rows at the same crossings, 10 pA | as the step rows | 490.3 us, 0, 0 | fs_cold_lv | extracted core |
+| wake_settle of chan_core alone (signoff/chan_core.toml) | at most 20 us | 3.18 us | ss_hot | extracted core |
 
-Every row of the specification is met on the schematic except model_gain, whose model is not
-built yet. The project's own noise row is unmet at the hot corners. Both stand in
-`signoff/pending`, with the drawn core, the model and the layout fault, so the run ends in
-SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off. The two planted circuit faults
-(C2 of two units, swapped level OTA inputs) are caught by the gain and level_a1 rows.
+Every row of the specification is met except model_gain, whose model is not built yet. The
+project's own noise row is unmet at the hot corners. Both stand in `signoff/pending`, with the
+model, so signoff/channel.toml ends in SIGNOFF OPEN; signoff/chan_core.toml (DRC in KLayout's
+deck and Magic's full rules, LVS, extraction, the wake row on chan_core alone and the layout
+fault) and signoff/crossed.toml end in SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed
+off. The planted faults are caught: C2 of two units (drawn in the layout and the schematic) by
+the gain row, swapped level OTA inputs by level_a1, and an open C1 unit in the layout by LVS.
+
+## Layout
+
+![chan_core layout](doc/chan_core_layout.png)
+
+chan_core is 90.6 x 67.5 um, 6,121 um2 (chan_core.area_um2), with 707 fF of extracted wiring
+capacitance (chan_core.wiring_fF), from the run named above. That is about four times the
+1,600 um2 the core was meant to fit; the two comparators take 1,460 um2 and the differencer
+775 um2, and the channels between blocks most of the rest. From the bottom: the hold logic and
+the two comparators, the middle wiring channel, then the photoreceptor, A1, A2 and the
+differencer with its 3 x 5 MIM array (C2 in the centre). The ports are metal2 pins on the left
+edge. doc/design_notes.rst gives the matching and each DRC, LVS and extraction failure met.
 
 ## What an integrator should know
 
 - The channel reports light that changes against the replica's. When pixel and replica see the
-  same +-20% step (the whole scene changes), the level loops, which cross unity gain at 0.79 to
-  1.08 MHz, take it up within microseconds, and no event comes out: the global bench gave none at
-  any corner at 10 pA or 1 nA, with diff within 2.7 mV of vref.
-- A pixel at 1/4 to 4 times the replica's light is covered by the local_range row. At 10 times it
-  also passes; at 1/10 the function scenario fails at every corner because of the power-up, and
-  a wake after sleep fires at ss_hot only (doc/design_notes.rst).
+  same +-20% step (the whole scene changes), the level loops take it up within microseconds, and
+  no event comes out: `make global` on the extracted core gave none at any of the five corners at
+  10 pA or 1 nA, with diff within 11.8 mV of vref (ff_cold, most of it the reset pedestal).
+- A pixel at 1/4 to 4 times the replica's light is covered by the local_range row. In runs on the
+  schematic before the layout, 10 times also passed, while at 1/10 the function scenario failed
+  at every corner because of the power-up, and a wake after sleep fired at ss_hot only
+  (doc/design_notes.rst).
+- The replica stays schematic and carries the pixel's photoreceptor wiring as extracted, so that
+  the two settle alike after power-up (ip/level_ctrl.spice). A replica drawn elsewhere should be
+  drawn like the pixel's photoreceptor, or its wiring matched to the pixel's again.
+- The reset pedestal is trimmed by xdummy's length on the extracted core, where C1's bottom plate
+  loads a2. It reads -6 to +12 mV over the corners with this layout; a change to the array, the
+  hold routing or a2's wiring moves it and calls for a new trim.
 - The photoreceptors are not cut by en, so the channel draws their bias in sleep (two loop
   amplifiers of 0.1 uA each and the ib_pr reference). After power-up, allow about five
   photoreceptor time constants of the darkest pixel, Cm n UT / iph with Cm = 72 fF (about 50 us at
@@ -81,20 +106,24 @@ SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off. The two planted ci
 
 ## Running it
 
-The project needs ngspice 45, GNU make, Python 3.11 with numpy and pytest, the SKY130 PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff`
-supplies the models and corners to every bench and judges the rows; it is not part of this
-repository.
+The project needs ngspice 45, Magic 8.3, GNU make, Python 3.11 with numpy and pytest, the SKY130
+PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines.
+`signoff` supplies the models and corners to every bench, extracts and checks the layout, and
+judges the rows; it is not part of this repository. Only a last line of SIGNOFF PASS is signed
+off.
 
 ```
+make layout                  # draws chan_core into build/layout (Magic, the kit's generators)
 make function CORNER=tt      # the channel's main bench: the whole scenario at 10 pA, 1 nA and 10 nA
 make local_range CORNER=tt   # the same with the pixel at 1/4 and 4 times the replica's 1 nA
 make global CORNER=tt        # pixel and replica step together (no row)
 bash .ci/run                 # installs what the tests use, then runs make test
 ```
 
-`make test` runs the Python tests, prints `signoff/pending` and runs `signoff run` on every
-configuration in `signoff/`. Each bench can be run alone at one corner (`make step
+`make test` runs the Python tests, prints `signoff/pending`, draws the layout and runs
+`signoff run` on every configuration in `signoff/`. The benches simulate the extracted core, so
+`make layout` comes first. `make layout-png` rewrites doc/chan_core_layout.png from the built
+GDS with KLayout's Python (`$PYTHON_EXE`). Each bench can be run alone at one corner (`make step
 CORNER=ss_cold`), and `make op-table` rewrites `doc/operating_point.rst`.
 
 ## Ports of `channel`
@@ -119,11 +148,12 @@ chan_core also brings pr, a1, a2 and diff out as test pins.
 | Path | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit per block: photoreceptor, preamp, differencer, comparator, chan_core, lc_ota, level_ctrl, bias_gen, channel |
+| layout/ | the Magic Tcl script that draws chan_core (chan_core.tcl), one file a block, and the drawing procedures (draw.tcl) |
 | benches/ | ngspice testbenches, the bench fixture, and the Python that scores event records |
-| signoff/ | the sign-off configurations (the channel at the locked corners, and two crossed corners), the locked limits and the pending list |
-| tools/ | the operating-point table generator |
+| signoff/ | the sign-off configurations (the channel at the locked corners, the drawn core on its own, and two crossed corners), the locked limits and the pending list |
+| tools/ | the operating-point table generator and the layout picture's script |
 | tests/ | pytest tests of the measurement code; tests/cases holds their input files |
-| doc/ | design review, design notes, operating-point table |
+| doc/ | design review, design notes, operating-point table, layout picture |
 
 The benches follow the specification's conditions: a 60 fF photodiode with 0.5 pA of dark
 current at 70 C halving every 7 C, bias currents from sources with a 100 MOhm shunt, reference
