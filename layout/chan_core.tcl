@@ -1,5 +1,3 @@
-# Channel core: make layout runs this in build/layout and gets chan_core.mag and chan_core.gds.
-
 set here [file dirname [file normalize [info script]]]
 foreach part {draw photoreceptor preamp differencer comparator hold} {
     source [file join $here $part.tcl]

@@ -1,8 +1,6 @@
-# Comparator, one instance a call. Rows from the bottom: the mirror pair, the gain and NOR
-# nfets, the input pair in a well of its own on tail, the pfets on vdd. Channels between the
-# rows hold metal2 tracks, gate tracks below source and drain tracks, so stubs never cross.
-
 proc draw_comparator {p x0 y0} {
+    # Channels between the rows hold the metal2 tracks, gate tracks below source and drain
+    # tracks, so that stubs of different nets never cross.
     set gate {guard 1 topc 1 botc 0}
     set gap 0.35
 

@@ -1,16 +1,11 @@
-# Drawing helpers for the channel core, sourced by chan_core.tcl.
-# Devices come from the kit's generators (magic::gencell). These procedures only find a
-# device's terminals in the cell that the generator wrote and draw the straight wires that
-# chan_core.tcl asks for at the places it gives: a metal1 stub from a terminal to a metal2
-# track, metal2 tracks, metal3 risers and port labels. Nothing here chooses a route.
-# Lengths are in microns, on the 5 nm grid.
-
 namespace eval lay {
     variable T        ;# T(dev,term) = list of terminal rectangles in the top cell
     variable B        ;# B(dev) = device bounding box in the top cell
     variable outdir .
 }
 
+# Lengths are in microns, on the 5 nm grid. Every wire goes where the block files put it;
+# nothing here chooses a route.
 proc lay::g {v} { return [expr {round($v * 200.0) / 200.0}] }
 
 proc lay::paint_box {layer x1 y1 x2 y2} {

@@ -1,6 +1,5 @@
-# Hold logic of chan_core: sleep = not en, holdb = not (rst or sleep), hold = not holdb.
-
 proc draw_hold {p x0 y0} {
+    # sleep = not en, holdb = not (rst or sleep), hold = not holdb
     set gate {guard 1 topc 1 botc 0}
     set gap 0.35
 
