@@ -20,12 +20,7 @@ proc draw_comparator {p x0 y0} {
     # CHANNEL 2 AND ROW 3: INPUT PAIR, FINGERS INP INN INN INP
     set ch2 [lay::channel [expr {[lindex $lay::B(${p}gain) 3] + $gap}] {hold second - first_out first_inp tail}]
     set y [expr {[dict get $ch2 tail] + $gap + 0.15}]
-    set x $x0
-    foreach d {inp1 inn1 inn2 inp2} {
-        set ring [expr {$d eq "inp1" ? {viagl 100} : {}}]
-        lay::dev ${p}$d sky130_fd_pr__pfet_01v8_lvt $x $y [concat {w 5 l 5} $ring $gate]
-        set x [lindex $lay::B(${p}$d) 2]
-    }
+    lay::row $p {inp1 inn1 inn2 inp2} sky130_fd_pr__pfet_01v8_lvt $x0 $y [concat {w 5 l 5} $gate]
 
     # CHANNEL 3 AND ROW 4: PFETS ON VDD
     set ch3 [lay::channel [expr {[lindex $lay::B(${p}inp1) 3] + $gap}] {inp inn - tail second nor_mid out vdd}]

@@ -226,3 +226,23 @@ proc lay::access {p net x y edge y0 top} {
     }
     lay::paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
+
+# Devices of one type and body, abutted left to right from (x, y) so that their guard rings and
+# wells merge; the first gets metal on its left ring side (terminal b).
+proc lay::row {p names type x y params} {
+    foreach name $names {
+        set ring [expr {$name eq [lindex $names 0] ? {viagl 100} : {}}]
+        lay::dev $p$name $type $x $y [concat $params $ring]
+        set x [lindex $lay::B($p$name) 2]
+    }
+    return $x
+}
+
+# Widen a block's supply access point to 0.6 um from y1 to y2.
+proc lay::widen {p net y1 y2} {
+    variable P
+    lassign $P($p$net) a b c d
+    set x [expr {($a + $c) / 2.0}]
+    lay::paint_box metal3 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    set P($p$net) [list [lay::g [expr {$x - 0.3}]] $b [lay::g [expr {$x + 0.3}]] $d]
+}

@@ -6,12 +6,7 @@ proc draw_hold {p x0 y0} {
     # CHANNEL 0 AND NFET ROW
     set ch0 [lay::channel [expr {$y0 + $gap}] {vss sleep holdb hold}]
     set y [expr {[dict get $ch0 hold] + $gap + 0.15}]
-    set x $x0
-    foreach d {sn nn1 nn2 hn} {
-        set ring [expr {$d eq "sn" ? {viagl 100} : {}}]
-        lay::dev ${p}$d sky130_fd_pr__nfet_01v8 $x $y [concat {w 0.42 l 0.15} $ring $gate]
-        set x [lindex $lay::B(${p}$d) 2]
-    }
+    lay::row $p {sn nn1 nn2 hn} sky130_fd_pr__nfet_01v8 $x0 $y [concat {w 0.42 l 0.15} $gate]
 
     # CHANNEL 1 AND PFET ROW
     # The series pair is two fingers of 0.84, so every pfet has the same height and the rings abut.

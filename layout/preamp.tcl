@@ -52,14 +52,6 @@ proc draw_preamp {prefix x0 y0} {
     lay::access $prefix src $xsrc $yg3 top $y0 $top
     lay::access $prefix in $xin $yt1 top $y0 $top
     lay::access $prefix nw $xnw $yt1 top $y0 $top
-    preamp_widen $prefix vss $y0 [expr {$yb2 + 0.2}]
+    lay::widen $prefix vss $y0 [expr {$yb2 + 0.2}]
     set lay::S(${prefix}) [list [lay::g [expr {$right - $x0}]] [lay::g [expr {$top - $y0}]]]
-}
-
-# Supply access points are 0.6 um wide from y1 to y2.
-proc preamp_widen {prefix net y1 y2} {
-    lassign $lay::P(${prefix}$net) a b c d
-    set x [expr {($a + $c) / 2.0}]
-    lay::paint_box metal3 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
-    set lay::P(${prefix}$net) [list [lay::g [expr {$x - 0.3}]] $b [lay::g [expr {$x + 0.3}]] $d]
 }
