@@ -46,6 +46,16 @@ def parse_points(text, names):
     return points
 
 
+def check_sleep(points, vdd):
+    """A second operating point that failed would leave the awake values in place: asleep, the
+    bias generator pulls vbn_sf to ground and vbp_diff and vbp_cmp to the supply."""
+    if points[("vbn_sf", "asleep")] > 0.1:
+        raise BenchError(f"operating point: vbn_sf asleep at {points[('vbn_sf', 'asleep')]} V, not off")
+    for pin in ("vbp_diff", "vbp_cmp"):
+        if points[(pin, "asleep")] < vdd - 0.1:
+            raise BenchError(f"operating point: {pin} asleep at {points[(pin, 'asleep')]} V, not off")
+
+
 def operating_point_deck(root, header, netlist, vdd):
     prints = []
     for state, level in (("awake", "{vdd}"), ("asleep", "0")):
@@ -127,7 +137,8 @@ def simulate(folder, name, text):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
+    failed = re.search(r"^\s*error|aborted|iteration limit|singular matrix", log, re.IGNORECASE | re.MULTILINE)
+    if result.returncode != 0 or failed:
         raise BenchError(f"{name}: ngspice failed (exit {result.returncode}), see {name}.log")
     return log
 
@@ -145,6 +156,7 @@ def main():
     try:
         log = simulate(folder, "bias", operating_point_deck(root, header, netlist, vdd))
         points = parse_points(log, list(BIAS_PINS))
+        check_sleep(points, vdd)
         simulate(folder, "wake", wake_deck(header, netlist, vdd, points))
     except BenchError as error:
         print(f"core_wake.py: {error}", file=sys.stderr)

@@ -55,3 +55,22 @@ def test_bias_sources_step_at_both_en_edges():
     values = line.split("pwl(")[1].rstrip(")").split()
     levels = [float(value) for value in values[1::2]]
     assert levels == [0.5, 0.5, 1.5, 1.5, 0.5]
+
+
+def sleep_points(vbn_sf, vbp_diff):
+    points = {(pin, state): 0.7 for pin in core_wake.BIAS_PINS for state in ("awake", "asleep")}
+    points[("vbn_sf", "asleep")] = vbn_sf
+    points[("vbp_diff", "asleep")] = vbp_diff
+    points[("vbp_cmp", "asleep")] = 1.8
+    return points
+
+
+def test_sleep_levels_pass_when_the_bias_is_off():
+    core_wake.check_sleep(sleep_points(0.0003, 1.799), 1.8)
+
+
+def test_awake_values_left_in_sleep_fail():
+    with pytest.raises(core_wake.BenchError, match="vbn_sf"):
+        core_wake.check_sleep(sleep_points(0.59, 1.799), 1.8)
+    with pytest.raises(core_wake.BenchError, match="vbp_diff"):
+        core_wake.check_sleep(sleep_points(0.0003, 0.75), 1.8)
