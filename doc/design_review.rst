@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was designed, against the specification and its rows.
 Each finding below was worked as a concrete failing case; the plan was fixed and no limit was
-eased. A second review of the plan added one more case (row 11). The status column gives the
-state of the first cut, from the schematic sign-off run named in the README.
+eased. A second review of the plan added one more case (row 11). In rows 1 to 27 the status
+column gives the state on the schematic, from the sign-off run at commit c3a1d98; rows 28 to 31
+give the extracted core's, from the run named in the README.
 
 .. list-table::
    :header-rows: 1
