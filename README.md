@@ -27,7 +27,7 @@ the channel sleeps, so a wake does not disturb them.
 
 Figures from ngspice, worst case over the five corners of the specification (tt, ss and ff at
 0 C and 70 C), from `signoff run` on signoff/channel.toml, signoff/crossed.toml and
-signoff/chan_core.toml in `bash .ci/run` on a clean clone at commit RUNCOMMIT. chan_core is
+signoff/chan_core.toml in `bash .ci/run` on a clean clone at commit 052f465. chan_core is
 drawn (layout/, `make layout`) and every bench that holds it simulates its extracted netlist
 (capacitance only, from Magic); the level control, bias generator and bench fixture stay
 schematic, which is why signoff's own table says "met on the schematic" for these rows. The loop
