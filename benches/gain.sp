@@ -4,9 +4,9 @@ gain: settled response of diff and pr to a 2% pixel step, level control closed
 * TIMING
 * pr settles on the photoreceptor time constant Cm*n*UT/iph, about 0.3 ms at 10 pA and 70 C.
 * The wait of 2 ms at 10 pA, scaled as 1/iph with 100 us at least, leaves under 1% of the pr
-* step (pr_settled_pct 99.8 at ss_hot on the extracted core). pr_settled_pct sets the step at t_meas against the
-* step half a wait later. The run is repeated without the step and the two are subtracted, so
-* the leakage drift of diff drops out.
+* step (pr_settled_pct 99.8 at ss_hot on the extracted core). pr_settled_pct sets the step at
+* t_meas against the step half a wait later. The run is repeated without the step and the two
+* are subtracted, so the leakage drift of diff drops out.
 .param t_rel=10u t_step=40u t_settle={max(100u, 2m*1e-11/iph)}
 .param t_meas={t_step+t_settle} t_check={t_step+1.5*t_settle} t_end={t_step+1.5*t_settle+2u}
 .param step_on=1

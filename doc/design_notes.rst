@@ -320,7 +320,8 @@ as its body tie. The matching that the design asks for:
 * fg is one metal2 track of about 11.6 um from xinn's gate to the switch and the dummy, with a
   4.3 um metal3 drop from the top-plate bar outside the array. Its largest wiring capacitance is
   25.4 fF to a2 (it adds to C1), then 2.5 fF to diff, 2.4 fF each to vdd and vss and 1.9 fF to
-  vref. Nothing that switches couples to it by more than 0.07 fF.
+  vref. No logic net couples to it by more than 0.07 fF (hold_fast); reset_mid, which dips at
+  the release, by 0.2 fF.
 
 The core is 90.6 x 67.5 um (6,121 um2), about four times the 1,600 um2 aim. The two comparators
 take 1,460 um2 of it (their 5/5 input fingers and the three 1/12 nfets), the differencer 775 um2,
@@ -353,7 +354,8 @@ Failures met while drawing, with cause and fix:
 
 After extraction, with every row re-run on the extracted netlist:
 
-* A1 sat 26 mV above the replica's A1 and A2 16 mV below its replica. The preamps and the
+* At tt and 1 nA the extracted pixel's A1 sat 26 mV higher and its A2 16 mV lower than the
+  schematic pixel's, which the replica matches. The preamps and the
   follower were drawn with fingers (4, 5 and 5.33 um wide) while the schematic had one device of
   40 or 32 um, which the kit's models put in another size bin. The schematic now has one device a
   finger, as drawn, so the replica and the pixel use the same bins and mismatch draws; the level
@@ -368,8 +370,8 @@ After extraction, with every row re-run on the extracted netlist:
   out the parasitics of single nets showed that the hold and inverter-chain loads also move it. We
   re-trimmed xdummy's length on the extracted core, which moves diff by about -0.9 mV for each
   10 nm: 0.19 um gave 30 mV at tt, 0.45 um gave 7 mV, and 0.5 um (kept) gives pedestal plus
-  settling of -6.0 (ss, 70 C) to 11.6 mV (ff, 0 C), 2.8 mV at tt (step bench, 1 nA, one run a
-  corner). On the schematic, which lacks a2's plate parasitic, the same dummy gives a pedestal of
+  settling of -6.0 (ss, 70 C) to 11.6 mV (ff, 0 C), 2.8 mV at tt (step bench, 1 nA, in the
+  sign-off run named in the README). On the schematic, which lacks a2's plate parasitic, the same dummy gives a pedestal of
   -26.9 mV and 5.0 mV more of settling at tt, so the schematic is no longer the reference for this
   figure.
 

@@ -293,7 +293,8 @@ Drawing the core and re-running every row on its extracted netlist added these c
        bench prints pedestal_mv and drift_mv.
    * - 31
      - Preamps and follower drawn with fingers fall in other model size bins than the one-device
-       schematic: the pixel's A1 sat 26 mV from its replica.
+       schematic: the extracted pixel's A1 sat 26 mV from the schematic's, which the replica
+       matches.
      - serious
      - The schematic lists one device a finger, as drawn, so the replica matches the pixel.
      - level_a1 and level_a2, met on the extracted core.
