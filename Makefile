@@ -2,9 +2,9 @@ CONFIG := signoff/channel.toml
 CORNER ?= tt
 BENCHES := step gain level wake threshold supply loops function local_range noise
 
-.PHONY: test pytest signoff pending op-table global layout layout-png $(BENCHES)
+.PHONY: test pytest signoff pending op-table global layout layout-png model threshold-sweep $(BENCHES)
 
-test: pytest pending layout signoff
+test: pytest pending layout model signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -15,6 +15,11 @@ layout:
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/chan_core.tcl </dev/null >magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
 	@test -s build/layout/chan_core.gds || { echo "layout: no chan_core.gds written" >&2; exit 1; }
+
+# the Verilog-A model, which every run loads through [spice] osdi
+model:
+	mkdir -p build/model
+	openvaf model/channel_model.va -o build/model/channel_model.osdi
 
 # the layout picture in doc/, from the built GDS
 layout-png: layout
@@ -36,6 +41,10 @@ $(BENCHES):
 # pixel and replica step together, at 10 pA and 1 nA
 global:
 	signoff sim $(CONFIG) global --corner $(CORNER) --at iph=1e-11,1e-9
+
+# the model's ON and OFF thresholds against background at every corner, into doc/
+threshold-sweep: model layout
+	python3 tools/threshold_sweep.py
 
 op-table:
 	python3 tools/op_table.py --config $(CONFIG) --output doc/operating_point.rst
