@@ -2,7 +2,7 @@ CONFIG := signoff/channel.toml
 CORNER ?= tt
 BENCHES := step gain level wake threshold supply loops function local_range noise
 
-.PHONY: test pytest signoff pending op-table global layout layout-png model threshold-sweep $(BENCHES)
+.PHONY: test pytest signoff pending op-table global layout layout-png model threshold-sweep datasheet-runs datasheet $(BENCHES)
 
 test: pytest pending layout model signoff
 
@@ -45,6 +45,18 @@ global:
 # the model's ON and OFF thresholds against background at every corner, into doc/
 threshold-sweep: model layout
 	python3 tools/threshold_sweep.py
+
+# runs the datasheet takes beyond sign-off: supply awake and asleep, and the whole-scene step
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+datasheet-runs: model layout
+	rm -rf build/datasheet && mkdir -p build/datasheet
+	printf '%s\n' $(CORNERS) | xargs -P 8 -I{} signoff sim $(CONFIG) supply --corner {} --out build/datasheet/supply_{}
+	printf '%s\n' $(CORNERS) | xargs -P 8 -I{} signoff sim $(CONFIG) global --corner {} --at iph=1e-11,1e-9 --out build/datasheet/global_{}
+
+# the datasheet's table and plots from build/signoff/channel (make test), build/datasheet and the
+# threshold sweep; RUN_NAME and EXTRA_NAME say which runs those were
+datasheet:
+	python3 tools/datasheet.py --run-name "$(RUN_NAME)" --extra-name "$(EXTRA_NAME)"
 
 op-table:
 	python3 tools/op_table.py --config $(CONFIG) --output doc/operating_point.rst

@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import os
 import re
@@ -267,6 +268,9 @@ def main(arguments=None):
     if dirty:
         commit += " with uncommitted changes"
     (ROOT / options.table).write_text(report(results, corners, failures, commit) + "\n")
+    records = [{"corner": corner, "background": b, "ratio": r, "polarity": p, "threshold_pct": value}
+               for corner in corners for (b, r, p), value in sorted(results[corner].items())]
+    (build / "thresholds.json").write_text(json.dumps({"commit": commit, "thresholds": records}, indent=1))
     plot(results, corners, ROOT / options.plot)
     print(f"threshold sweep: {len(corners)} corners, {len(failures)} failures; wrote {options.table} and {options.plot}")
     return 1 if failures else 0
