@@ -397,3 +397,39 @@ extracted pd and pr couple to a1 (1.3 and 3.1 fF) and to vdd, and a1 swings 0.4 
 replica now carries the same couplings, rounded, which left 1.1 mV at the release and no failed
 window. The threshold spread over 30 samples is 1.05% on the extracted core against 0.51% on the
 schematic before the layout; we have not looked for the cause.
+
+Model
+-----
+
+The Verilog-A model (model/channel_model.va) and its bench (benches/model.py) are described in
+the datasheet. Each figure below is from the model bench in the clean-clone sign-off run at
+commit 970fcac unless another run is named, and comes from the extracted core.
+
+* The model's chain gain sits 0.13 to 0.17 dB below the transistors' at every corner. The
+  preamps' slopes come from operating points with the pixel from 1/10 to 10 times the replica,
+  fitted by one cubic a stage, while the gain bench steps the pixel by 2%. The first fit of
+  the photoreceptor's and the differencer's time constants read them on the simulator's own
+  samples, which straddle the 100 ns edge of the forced a2 step: in runs at tt made while writing
+  the bench, tau_diff came out 1.72 us, and 1.96 us after the comparator ramps were shortened,
+  with the circuit unchanged. The fits now run on a uniform grid, with the stimulus as the source
+  drove it, and give 1.96 us at tt with either deck.
+* With a2 forced by a source, the differencer settled 8.5 mV above its reset level at tt in a run
+  made while writing the bench, against 2.7 mV in the channel's own gain runs. In place, part of the release kick lands on a2 through
+  C1 and A2 pulls it back. The model takes its pedestal in place (row 33 of the design review).
+* When the ON comparator fires, diff steps down by about 7 mV (its input pair's gate charge). The
+  OFF comparator's offset read at its own trip, after the ON comparator had fired, came out
+  -4.9 mV at tt in a run made while writing the bench; the comparator offsets are now read 2 us before each trip, which gives +1.7 to +2.2 mV
+  for both at every corner. The 2 us include about 1 mV of the 0.5 mV/us ramp.
+* A step of the whole scene barely moves the pixel's A1: 0.06 mV at 1 nA and 0.3 mV at 100 nA
+  for a 20% step, against 9 and 11 mV that A1's gain would give. The line follows the replica
+  at once because pixel and replica inputs share it as a common source, and the level loop only
+  trims the current split. A first-order lag of the line behind the replica's pr fits the 100 nA
+  step with 20 to 40 ns over the corners. A2's line cannot be fitted the same way, because a1_rep
+  hardly moves, and the model gives it A1's time constant.
+* The model's thresholds rise at 1 pA at the hot corners (ON 13.7% at ss_hot against 9.5% at
+  10 pA in the threshold sweep), because the 0.5 pA of dark current at 70 C takes part of each
+  step. At ff_cold ON and OFF differ most (15.3% and 10.8% at 1 nA), from the largest pedestal,
+  11.5 mV, which starts diff closer to voff.
+* The supply bench's first version named a measure and a node alike (bench_ua), and ngspice read
+  the measure's scalar where the second measure asked for the node, giving a sleep share of 0.
+  The node is now bench_ref.

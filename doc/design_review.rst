@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, against the specification and its rows.
 Each finding below was worked as a concrete failing case; the plan was fixed and no limit was
 eased. A second review of the plan added one more case (row 11). In rows 1 to 27 the status
-column gives the state on the schematic, from the sign-off run at commit c3a1d98; rows 28 to 31
+column gives the state on the schematic, from the sign-off run at commit c3a1d98; rows 28 to 33
 give the extracted core's, from the run named in the README.
 
 .. list-table::
@@ -38,8 +38,9 @@ give the extracted core's, from the run named in the README.
      - G_ota/gm_n of 15 or more (1:8 ratioed OTA), chain centred on the gain row. The model must
        take its preamp parameters with the loop closed.
      - gain at 10 pA, 1 nA and 10 nA, met (29.2 to 32.2 dB). A block bench used while the level
-       loops were designed showed a line loss of about 0.2 dB for the pair. model_gain is open
-       (the model is not built).
+       loops were designed showed a line loss of about 0.2 dB for the pair. The model bench takes
+       the preamps' gains from operating points of the whole channel with the loops closed;
+       model_gain met, 0.13 to 0.17 dB over the corners (row 32's run).
    * - 4
      - Both preamp devices in strong inversion give about 1.3 a stage, 23 dB for the chain.
      - blocker as written
@@ -298,3 +299,24 @@ Drawing the core and re-running every row on its extracted netlist added these c
      - serious
      - The schematic lists one device a finger, as drawn, so the replica matches the pixel.
      - level_a1 and level_a2, met on the extracted core.
+   * - 32
+     - A model whose differencer gain is a fixed C1/C2 never sees C2 drawn as two units, so the
+       specification's planted circuit fault would move no figure of the model.
+     - serious
+     - The model bench measures the differencer's gain on the extracted core in every run (a2
+       forced, 3 mV step), and the model's own chain gain is a project row (model_chain_gain,
+       27 to 33 dB).
+     - Planted fault c2_two_units_model (the same patch as c2_two_units), caught by
+       model_chain_gain at 23.1 to 25.3 dB over the corners. model_chain_gain met, 29.35 to
+       31.56 dB. Both from the clean-clone run at commit 970fcac; a run at tt made while writing
+       the bench read a differencer gain of 6.1 under the fault, against 12.6.
+   * - 33
+     - With a2 forced, the differencer settles 8.5 mV above its reset level at tt; in the channel
+       A2 takes part of the release kick back and the pedestal is 2.7 mV. A model with the forced
+       figure puts every threshold about 0.5% of contrast off at 1 nA.
+     - minor
+     - The pedestal is read in place, 29 us after release in the gain bench's own runs, and only
+       gain, offset and time constant come from the forced run.
+     - Threshold sweep: ON 11.30% at 1 nA and tt from the model on a slow ramp. The threshold
+       bench's 30 mismatch samples on the transistors average 11.50% on its 2.5 ms ramp, which
+       reads about 0.4% high (design notes, bench repairs).

@@ -24,9 +24,9 @@ def test_event_before_the_ramp_or_unknown_polarity_fails():
 
 
 def test_ramp_is_slow_against_the_photoreceptor():
-    assert sweep.ramp_time_constant(1e-9, 3.6e-6, 0.92) == pytest.approx(2.5e-3)
-    slow = sweep.ramp_time_constant(1e-12, 3.6e-6, 0.92)
-    assert slow == pytest.approx(500 * 3.6e-6 * 1000 ** 0.92)
+    assert sweep.ramp_time_constant(1e-9, 3.6e-6, 0.92) == pytest.approx(25e-3)
+    slow = sweep.ramp_time_constant(1e-13, 3.6e-6, 0.92)
+    assert slow == pytest.approx(500 * 3.6e-6 * 10000 ** 0.92)
 
 
 LOG = """No. of Data Rows : 4023

@@ -162,8 +162,9 @@ def characteristics(run, extra, corners, sweep):
     # noise
     noise = runs(spec, "noise", corners)
     for background in BACKGROUNDS:
-        add("Noise on diff, rms", f"{BACKGROUND_NAMES[background]}, 80 Hz to 100 MHz", *spread(noise, "noise_uv",
-            corners, iph=background), "uV", "B")
+        low, typical, high = spread(noise, "noise_uv", corners, iph=background)
+        add("Noise on diff, rms", f"{BACKGROUND_NAMES[background]}, 80 Hz to 100 MHz", low / 1e3, typical / 1e3,
+            high / 1e3, "mV", "B")
     for background in BACKGROUNDS:
         add("5% step over threshold, in noise sigma", f"{BACKGROUND_NAMES[background]}", *spread(noise,
             "margin_sigma", corners, iph=background), "", "B")
@@ -176,6 +177,9 @@ def characteristics(run, extra, corners, sweep):
     global_events = [value for name in ("on_events", "off_events") for prefix in ("up", "down")
                      for value in pick_prefixed(global_runs, f"{prefix}_{name}")]
     add("Events after a +-20% step of the whole scene", "10 pA and 1 nA", None, None, max(global_events), "", "E2")
+    excursion = [value for prefix in ("up", "down") for value in pick_prefixed(global_runs, f"{prefix}_excursion_mv")]
+    add("diff from vref during those steps", "10 pA and 1 nA, pedestal included", None, None, max(excursion), "mV",
+        "E2")
 
     # model and area
     model = runs(spec, "model", corners)

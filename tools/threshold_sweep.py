@@ -17,8 +17,10 @@ BACKGROUNDS = [1e-12 * 10 ** (n / 2) for n in range(11)]  # 1 pA to 100 nA, two 
 RATIOS = [0.25, 1.0, 4.0]  # pixel over replica
 T_RELEASE = 10e-6
 T_START = 20e-6
-RAMP_MIN = 2.5e-3  # as the threshold bench's ramp at 1 nA
-RAMP_OVER_TAU = 500  # the ramp is this many photoreceptor time constants, so lag reads under 0.2%
+# The ramp is ten times the threshold bench's at 1 nA and 500 photoreceptor time constants at
+# least, so the chain's lag reads under 0.03% of contrast.
+RAMP_MIN = 25e-3
+RAMP_OVER_TAU = 500
 REACH = 1.0  # each ramp runs to +100% (ON) or -63% (OFF) of contrast
 
 

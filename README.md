@@ -27,7 +27,7 @@ the channel sleeps, so a wake does not disturb them.
 
 Figures from ngspice, worst case over the five corners of the specification (tt, ss and ff at
 0 C and 70 C), from `signoff run` on signoff/channel.toml, signoff/crossed.toml and
-signoff/chan_core.toml in `bash .ci/run` on a clean clone at commit 052f465. chan_core is
+signoff/chan_core.toml in `bash .ci/run` on a clean clone at commit 970fcac. chan_core is
 drawn (layout/, `make layout`) and every bench that holds it simulates its extracted netlist
 (capacitance only, from Magic); the level control, bias generator and bench fixture stay
 schematic, which is why signoff's own table says "met on the schematic" for these rows. The loop
@@ -53,23 +53,40 @@ the extracted core's node capacitances (benches/blocks.inc); the From column say
 | differencer_phase_margin | at least 45 deg | 96.9 deg | ff_cold, 10 nA | blocks |
 | function_typical (failed windows, 3 backgrounds) | 0 | 0 | tt | extracted core |
 | function_corners (failed windows, 1 nA) | 0 | 0 | every corner | extracted core |
-| model_gain (model against transistors) | at most 1.5 dB | not measured | the model is not built | |
+| model_gain (model against transistors) | at most 1.5 dB | 0.17 dB | tt | model against extracted core |
 | local_range (project row: pixel at 1/4 and 4 times the replica, 1 nA) | 0 failed windows | 0 | every corner | extracted core |
 | function_mismatch (project row: 10 mismatch samples, 1 nA) | 0 failed windows | 0 | tt | extracted core |
 | local_level1_phase_margin (project row: k = 1/4 and 4) | at least 45 deg | 51.9 deg | ff_cold, k = 4 | blocks |
 | local_level2_phase_margin (project row: k = 1/4 and 4) | at least 45 deg | 48.4 deg | ff_hot, k = 1/4 | blocks |
 | noise_margin (project row: 5% step to threshold, in rms noise) | at least 5 | **2.61, unmet** | ff_hot, 1 nA | blocks |
+| model_chain_gain (project row: the model's own gain, pr to diff) | 27 to 33 dB | 29.35 to 31.56 dB | ff_cold, 10 pA / ff_hot, 10 nA | model |
 | gain_crossed (fs at 1.62 V, 0 C and 70 C, 10 pA) | 27 to 33 dB | 27.61 dB | fs_cold_lv | extracted core |
 | step rows at the same crossings, 10 pA | as the step rows | 490.3 us, 0, 0 | fs_cold_lv | extracted core |
 | wake_settle of chan_core alone (signoff/chan_core.toml) | at most 20 us | 3.18 us | ss_hot | extracted core |
 
-Every row of the specification is met except model_gain, whose model is not built yet. The
-project's own noise row is unmet at the hot corners. Both stand in `signoff/pending`, with the
-model, so signoff/channel.toml ends in SIGNOFF OPEN; signoff/chan_core.toml (DRC in KLayout's
-deck and Magic's full rules, LVS, extraction, the wake row on chan_core alone and the layout
-fault) and signoff/crossed.toml end in SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed
-off. The planted faults are caught: C2 of two units (drawn in the layout and the schematic) by
-the gain row, swapped level OTA inputs by level_a1, and an open C1 unit in the layout by LVS.
+Every row of the specification is met. The project's own noise row is unmet at the hot corners
+and stands in `signoff/pending`, so signoff/channel.toml ends in SIGNOFF OPEN;
+signoff/chan_core.toml (DRC in KLayout's deck and Magic's full rules, LVS, extraction, the wake
+row on chan_core alone and the layout fault) and signoff/crossed.toml end in SIGNOFF PASS. Only a
+last line of SIGNOFF PASS is signed off. The planted faults are caught: C2 of two units (drawn in
+the layout and the schematic) by the gain row and by the model's own gain (23.1 to 25.3 dB), swapped
+level OTA inputs by level_a1, and an open C1 unit in the layout by LVS. The whole run took 14.5
+minutes on 8 cores.
+
+The datasheet, doc/datasheet.rst, gives every figure as minimum, typical and maximum over the
+corners with its conditions and source: latency, gain, levels, wake, thresholds, supply current
+awake and asleep, noise, local range, a change of the whole scene and area, with the main curves.
+
+## Model
+
+model/channel_model.va is a Verilog-A model of the chain for OpenVAF (`make model` compiles it
+into build/model, and signoff/channel.toml loads it through `[spice] osdi`). The model bench,
+benches/model.py, fits its parameters at each corner to runs of the extracted core in the same
+sign-off run and compares the model's gain with the transistors' (model_gain above, figures of
+the model). `make threshold-sweep` runs the model bench at the five corners and sweeps the ON and
+OFF thresholds from 1 pA to 100 nA with the pixel at 1/4, 1 and 4 times the background, into
+doc/threshold_sweep.rst and doc/threshold_sweep.png. Those thresholds are the model's; the
+transistors' threshold is measured at 1 nA and tt only.
 
 ## Layout
 
@@ -106,25 +123,33 @@ edge. doc/design_notes.rst gives the matching and each DRC, LVS and extraction f
 
 ## Running it
 
-The project needs ngspice 45, Magic 8.3, GNU make, Python 3.11 with numpy and pytest, the SKY130
-PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines.
+The project needs ngspice 45, Magic 8.3, OpenVAF, GNU make, Python 3.11 with numpy, scipy and
+pytest (matplotlib for the plots in doc/), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+sign-off command installed on the design machines.
 `signoff` supplies the models and corners to every bench, extracts and checks the layout, and
 judges the rows; it is not part of this repository. Only a last line of SIGNOFF PASS is signed
 off.
 
 ```
 make layout                  # draws chan_core into build/layout (Magic, the kit's generators)
+make model                   # compiles the Verilog-A model into build/model (OpenVAF)
 make function CORNER=tt      # the channel's main bench: the whole scenario at 10 pA, 1 nA and 10 nA
 make local_range CORNER=tt   # the same with the pixel at 1/4 and 4 times the replica's 1 nA
 make global CORNER=tt        # pixel and replica step together (no row)
 bash .ci/run                 # installs what the tests use, then runs make test
 ```
 
-`make test` runs the Python tests, prints `signoff/pending`, draws the layout and runs
-`signoff run` on every configuration in `signoff/`. The benches simulate the extracted core, so
-`make layout` comes first. `make layout-png` rewrites doc/chan_core_layout.png from the built
+`make test` runs the Python tests, prints `signoff/pending`, draws the layout, compiles the model
+and runs `signoff run` on every configuration in `signoff/`. The benches simulate the extracted
+core and every run loads the model, so `make layout` and `make model` come first. `make layout-png` rewrites doc/chan_core_layout.png from the built
 GDS with KLayout's Python (`$PYTHON_EXE`). Each bench can be run alone at one corner (`make step
 CORNER=ss_cold`), and `make op-table` rewrites `doc/operating_point.rst`.
+
+The datasheet's generated parts come from three make targets. `make threshold-sweep` writes the
+model's threshold sweep into doc/. `make datasheet-runs` runs the supply bench (awake and asleep)
+and the whole-scene step at the five corners into build/datasheet. After `make test`, `make
+datasheet RUN_NAME="..." EXTRA_NAME="..."` writes doc/datasheet_table.rst and the datasheet's
+plots from build/signoff/channel, build/datasheet and the sweep, naming the runs as given.
 
 ## Ports of `channel`
 
@@ -149,11 +174,12 @@ chan_core also brings pr, a1, a2 and diff out as test pins.
 |---|---|
 | ip/ | one SPICE subcircuit per block: photoreceptor, preamp, differencer, comparator, chan_core, lc_ota, level_ctrl, bias_gen, channel |
 | layout/ | the Magic Tcl script that draws chan_core (chan_core.tcl), one file a block, and the drawing procedures (draw.tcl) |
-| benches/ | ngspice testbenches, the bench fixture, and the Python that scores event records |
+| benches/ | ngspice testbenches, the bench fixture, the Python that scores event records, and the model bench with its fits |
 | signoff/ | the sign-off configurations (the channel at the locked corners, the drawn core on its own, and two crossed corners), the locked limits and the pending list |
-| tools/ | the operating-point table generator and the layout picture's script |
+| model/ | the Verilog-A model (channel_model.va) and the subcircuit that wires its blocks as the channel |
+| tools/ | generators of the operating-point table, the threshold sweep, the datasheet's table and plots, and the layout picture |
 | tests/ | pytest tests of the measurement code; tests/cases holds their input files |
-| doc/ | design review, design notes, operating-point table, layout picture |
+| doc/ | datasheet, design review, design notes, operating-point table, threshold sweep, plots |
 
 The benches follow the specification's conditions: a 60 fF photodiode with 0.5 pA of dark
 current at 70 C halving every 7 C, bias currents from sources with a 100 MOhm shunt, reference
