@@ -256,7 +256,7 @@ def fit_loop(waves, stage1):
 
 def fit_differencer(waves, vdd):
     t = waves["time"]
-    diff, a2 = waves["v(diff)"], waves["v(a2)"]
+    diff = waves["v(diff)"]
     vref = measure.value_at(t, waves["v(vref)"], T_RELEASE - 1e-6)
     offset = measure.value_at(t, diff, T_RELEASE - 1e-6) - vref
     before = measure.value_at(t, diff, T_A2_STEP - 1e-6)
@@ -380,6 +380,8 @@ def run(root, folder, header, netlist, vdd, temp):
         ("tau_diff_us", 1e6 * differencer["tau"]),
         ("on_offset_mv", 1e3 * differencer["on_offset"]),
         ("off_offset_mv", 1e3 * differencer["off_offset"]),
+        ("lag_fit_error_pct", 100 * max([differencer["error"]] + [fit[key] for fit in taus
+                                                                     for key in ("pr_error", "a1_error", "a2_error")])),
     ]
     lines += sorted(figures.items())
     return lines
