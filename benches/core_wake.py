@@ -9,12 +9,12 @@ through the wake bench's sequence. It prints settle_us and events as the wake be
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import score  # noqa: E402
+from ngspice_batch import SimulationError, simulate  # noqa: E402
 
 BIAS_PINS = {"vbp_pr": "ib_pr", "vbn_sf": "ib_sf", "vldc1": "xdut.vldc1", "vldc2": "xdut.vldc2",
              "vbp_diff": "ib_diff", "vbp_cmp": "ib_cmp"}
@@ -131,18 +131,6 @@ wrdata waves.txt v(en) v(rst) v(on) v(off) v(a1) v(a2)
 """
 
 
-def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    failed = re.search(r"^\s*error|aborted|iteration limit|singular matrix", log, re.IGNORECASE | re.MULTILINE)
-    if result.returncode != 0 or failed:
-        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}), see {name}.log")
-    return log
-
-
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -158,7 +146,7 @@ def main():
         points = parse_points(log, list(BIAS_PINS))
         check_sleep(points, vdd)
         simulate(folder, "wake", wake_deck(header, netlist, vdd, points))
-    except BenchError as error:
+    except (BenchError, SimulationError) as error:
         print(f"core_wake.py: {error}", file=sys.stderr)
         return 1
     for (pin, state), value in sorted(points.items()):

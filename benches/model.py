@@ -1,6 +1,4 @@
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model_fit  # noqa: E402
+from ngspice_batch import SimulationError, simulate  # noqa: E402
 
 BACKGROUNDS = [1e-12, 1e-11, 1e-10, 1e-9, 1e-8, 1e-7]  # replica photocurrent of the DC sweeps
 RATIOS = [0.1, 0.25, 0.5, 0.8, 1.0, 1.25, 2.0, 4.0, 10.0]  # pixel over replica
@@ -182,21 +181,6 @@ echo "model_off_step = $&tran1.off_step"
 .endc
 .end
 """
-
-
-# RUNS
-
-def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    failed = re.search(r"^\s*error|aborted|iteration limit|singular matrix|failed!", log,
-                       re.IGNORECASE | re.MULTILINE)
-    if result.returncode != 0 or failed:
-        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}), see {name}.log")
-    return log
 
 
 # FITS
@@ -400,7 +384,7 @@ def main():
         return 1
     try:
         lines = run(Path.cwd(), folder, header, netlist, vdd, temp)
-    except (BenchError, model_fit.FitError, measure.WavesError, ValueError) as error:
+    except (BenchError, SimulationError, model_fit.FitError, measure.WavesError, ValueError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
     for name, value in lines:

@@ -201,13 +201,26 @@ def pick_prefixed(found, name):
 
 # PLOTS
 
-def plot_step(run, corners, path):
+def new_figure():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    return plt.subplots(figsize=(6.4, 3.4), dpi=100)
+
+
+def finish(figure, axes, title, path, **legend):
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(**legend)
+    figure.text(0.99, 0.01, "tools/datasheet.py", fontsize=6, ha="right", color="grey")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def plot_step(run, corners, path):
     step = runs(run / "spec", "step", corners)
-    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    figure, axes = new_figure()
     for background, colour in zip(BACKGROUNDS, ["tab:blue", "tab:green", "tab:red"]):
         folder = next(f for c, cond, _, f in step if c == "tt" and cond.get("iph") == background and cond.get("ratio") == 1.2)
         waves = measure.read_waves(folder / "waves.txt")
@@ -225,22 +238,13 @@ def plot_step(run, corners, path):
     axes.set_xlim(1, 2000)
     axes.set_xlabel("time after a +20% step (us)")
     axes.set_ylabel("diff - vref (mV)")
-    axes.set_title("Step response, tt, extracted core (dotted: ON event)", fontsize=10)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.text(0.99, 0.01, "tools/datasheet.py", fontsize=6, ha="right", color="grey")
-    figure.tight_layout()
-    figure.savefig(path)
+    finish(figure, axes, "Step response, tt, extracted core (dotted: ON event)", path, fontsize=8)
 
 
 def plot_gain(run, corners, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     gain = runs(run / "spec", "gain", corners)
     model = runs(run / "spec", "model", corners)
-    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    figure, axes = new_figure()
     colours = dict(zip(corners, ["black", "tab:blue", "tab:red", "tab:cyan", "tab:orange"]))
     for corner in corners:
         values = [pick(gain, "gain_db", corner, iph=b)[0] for b in BACKGROUNDS]
@@ -251,20 +255,12 @@ def plot_gain(run, corners, path):
     axes.set_ylim(26, 34)
     axes.set_xlabel("background photocurrent (A)")
     axes.set_ylabel("gain pr to diff (dB)")
-    axes.set_title("Gain, extracted core (solid) and model (dashed)", fontsize=10)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, ncol=5, loc="lower center")
-    figure.text(0.99, 0.01, "tools/datasheet.py", fontsize=6, ha="right", color="grey")
-    figure.tight_layout()
-    figure.savefig(path)
+    finish(figure, axes, "Gain, extracted core (solid) and model (dashed)", path, fontsize=7, ncol=5,
+           loc="lower center")
 
 
 def plot_local_range(run, corners, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    figure, axes = new_figure()
     colours = dict(zip(corners, ["black", "tab:blue", "tab:red", "tab:cyan", "tab:orange"]))
     for corner in corners:
         lines = [line.split() for line in (run / "spec" / "model" / corner / "dc.log").read_text().splitlines()
@@ -279,12 +275,8 @@ def plot_local_range(run, corners, path):
     axes.axvspan(0.25, 4, color="green", alpha=0.06)
     axes.set_xlabel("pixel over replica photocurrent (replica at 1 nA)")
     axes.set_ylabel("operating point (V)")
-    axes.set_title("A1 (solid) and A2 (dashed) of a pixel off the background, extracted core", fontsize=10)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=6, ncol=5, loc="upper center")
-    figure.text(0.99, 0.01, "tools/datasheet.py", fontsize=6, ha="right", color="grey")
-    figure.tight_layout()
-    figure.savefig(path)
+    finish(figure, axes, "A1 (solid) and A2 (dashed) of a pixel off the background, extracted core", path,
+           fontsize=6, ncol=5, loc="upper center")
 
 
 # MAIN

@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import model_fit  # noqa: E402
+from ngspice_batch import SimulationError, simulate  # noqa: E402
 
 BACKGROUNDS = [1e-12 * 10 ** (n / 2) for n in range(11)]  # 1 pA to 100 nA, two points a decade
 RATIOS = [0.25, 1.0, 4.0]  # pixel over replica
@@ -102,36 +103,34 @@ echo "event_time = $&t_event"
 """
 
 
-def run_model(folder, name, text, userinit):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(userinit))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            env=environment, timeout=600)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error|aborted|singular matrix", log, re.IGNORECASE | re.MULTILINE):
-        raise SweepError(f"{name}: ngspice failed, see {folder / name}.log")
-    return log
+def current_commit():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return commit + (" with uncommitted changes" if dirty else "")
 
 
 def model_bench(corner, out, reuse=False):
-    """The model bench at one corner through signoff, for its cards and header."""
+    """The model bench at one corner through signoff, for its cards and header, and the commit
+    that it ran at."""
     run = out / "spec" / "model" / corner
-    if reuse and (run / "model_cards.spice").is_file():
-        return run
+    if reuse and (run / "model_cards.spice").is_file() and (out / "commit.txt").is_file():
+        return run, (out / "commit.txt").read_text().strip()
+    commit = current_commit()
     result = subprocess.run(["signoff", "sim", "signoff/channel.toml", "model", "--corner", corner, "--out", str(out)],
                             cwd=ROOT, capture_output=True, text=True)
     (out.parent / f"{corner}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not (run / "model_cards.spice").is_file():
         raise SweepError(f"model bench failed at {corner}, see {out.parent / corner}.log")
-    return run
+    (out / "commit.txt").write_text(commit + "\n")
+    return run, commit
 
 
 def sweep_corner(corner, build, reuse=False):
     """Every threshold at one corner; a dict keyed by (background, ratio, polarity) whose value
     is the contrast in percent, or the reason for none."""
-    run = model_bench(corner, build / corner, reuse)
+    run, commit = model_bench(corner, build / corner, reuse)
     tau_1n, tau_exp = read_cards((run / "model_cards.spice").read_text())
     folder = build / corner / "sweep"
     folder.mkdir(parents=True, exist_ok=True)
@@ -148,16 +147,17 @@ def sweep_corner(corner, build, reuse=False):
                 name = f"{polarity}_{background:.3g}_{ratio:g}"
                 text = sweep_deck(folder / "header.spice", run / "model_cards.spice", background, ratio, polarity, ramp,
                                   vdd)
+                environment = dict(os.environ, SPICE_USERINIT_DIR=str(build / corner / "spice"))
                 try:
-                    t_event = read_event_time(run_model(folder, name, text, build / corner / "spice"))
-                except (SweepError, subprocess.TimeoutExpired) as error:
+                    t_event = read_event_time(simulate(folder, name, text, environment, timeout=600))
+                except (SweepError, SimulationError) as error:
                     results[(background, ratio, polarity)] = f"failed: {error}"
                     continue
                 if t_event is None:
                     results[(background, ratio, polarity)] = "no event"
                 else:
                     results[(background, ratio, polarity)] = contrast_at(t_event, ramp, polarity)
-    return results
+    return results, commit
 
 
 # REPORT
@@ -188,7 +188,7 @@ def table(results, corners, ratio):
     return "\n".join(lines)
 
 
-def report(results, corners, failures, commit):
+def report(results, corners, failures, bench_commit, sweep_commit):
     ratio_names = {0.25: "a quarter of", 1.0: "equal to", 4.0: "four times"}
     parts = [
         "..",
@@ -199,7 +199,8 @@ def report(results, corners, failures, commit):
         "",
         f"Contrast thresholds of the Verilog-A model, in percent of the pixel's photocurrent, at von 0.495 V,"
         f" voff 0.705 V and vref 0.6 V. Each corner's parameters come from the model bench run at that corner"
-        f" (extracted core) at commit {commit}. The pixel's photocurrent ramps exponentially from its"
+        f" (extracted core) at commit {bench_commit}, and the sweep ran at commit {sweep_commit}."
+        f" The pixel's photocurrent ramps exponentially from its"
         f" level, slowly against the photoreceptor, and the threshold is the contrast reached when the output"
         f" rises. \"none\" means no event up to +100% (ON) or -63% (OFF), and \"fail\" a run that did not"
         f" complete.",
@@ -250,12 +251,13 @@ def main(arguments=None):
     build = ROOT / options.build
     build.mkdir(parents=True, exist_ok=True)
     corners = options.corners or corners_of(options.config)
-    results, failures = {}, []
+    results, commits, failures = {}, set(), []
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:
         futures = {corner: pool.submit(sweep_corner, corner, build, options.reuse) for corner in corners}
         for corner, future in futures.items():
             try:
-                results[corner] = future.result()
+                results[corner], commit = future.result()
+                commits.add(commit)
             except SweepError as error:
                 results[corner] = {}
                 failures.append(str(error))
@@ -263,13 +265,8 @@ def main(arguments=None):
         failures += [f"{corner}, {b:.3g} A, pixel at {r:g}, {p.upper()}: {value}"
                      for (b, r, p), value in sorted(results[corner].items())
                      if isinstance(value, str) and value.startswith("failed")]
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    if dirty:
-        commit += " with uncommitted changes"
-    (ROOT / options.table).write_text(report(results, corners, failures, commit) + "\n")
+    commit = " and ".join(sorted(commits)) or "none"
+    (ROOT / options.table).write_text(report(results, corners, failures, commit, current_commit()) + "\n")
     records = [{"corner": corner, "background": b, "ratio": r, "polarity": p, "threshold_pct": value}
                for corner in corners for (b, r, p), value in sorted(results[corner].items())]
     (build / "thresholds.json").write_text(json.dumps({"commit": commit, "thresholds": records}, indent=1))
