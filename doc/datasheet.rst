@@ -4,8 +4,8 @@ Temporal-contrast pixel channel: datasheet
 The channel is one pixel of an always-on, duty-cycled event imager in SKY130. It watches the
 photocurrent of its photodiode and gives a full-swing pulse on ``on`` when the light has risen by
 about 11% since the last reset, or on ``off`` when it has fallen by about 10%, from 10 pA to
-10 nA of background. Reset is an input, so the column logic that reads the events also resets
-the channel. The channel sleeps with ``en`` low and wakes within a few microseconds. It is built
+10 nA of background. Reset is an input, driven after each event by whatever reads the events.
+The channel sleeps with ``en`` low and wakes within a few microseconds. It is built
 on 1.8 V devices with the kit's MIM capacitors and runs from 1.62 to 1.98 V over 0 to 70 C.
 
 How it works
