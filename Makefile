@@ -56,6 +56,7 @@ datasheet-runs: model layout
 # the datasheet's table and plots from build/signoff/channel (make test), build/datasheet and the
 # threshold sweep; RUN_NAME and EXTRA_NAME say which runs those were
 datasheet:
+	@test -n "$(RUN_NAME)" -a -n "$(EXTRA_NAME)" || { echo "datasheet: give RUN_NAME and EXTRA_NAME" >&2; exit 1; }
 	python3 tools/datasheet.py --run-name "$(RUN_NAME)" --extra-name "$(EXTRA_NAME)"
 
 op-table:

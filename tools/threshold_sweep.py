@@ -95,8 +95,12 @@ Xmodel stim stim_rep rst vref von voff on off pr a1 a2 diff vdd channel_model
 .tran {t_end / 4000:g} {t_end:g} 0 {t_end / 4000:g}
 .control
 run
+* the crossing is measured only where there is one, so that no event is no failed measure
 let t_event = -1
-meas tran t_event when v({output})={vdd / 2:g} rise=1 from={T_START:g}
+meas tran out_peak max v({output}) from={T_RELEASE:g}
+if out_peak > {vdd / 2:g}
+  meas tran t_event when v({output})={vdd / 2:g} rise=1 from={T_RELEASE:g}
+end
 echo "event_time = $&t_event"
 .endc
 .end
@@ -155,8 +159,11 @@ def sweep_corner(corner, build, reuse=False):
                     continue
                 if t_event is None:
                     results[(background, ratio, polarity)] = "no event"
-                else:
+                    continue
+                try:
                     results[(background, ratio, polarity)] = contrast_at(t_event, ramp, polarity)
+                except SweepError as error:
+                    results[(background, ratio, polarity)] = f"failed: {error}"
     return results, commit
 
 
