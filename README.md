@@ -70,8 +70,8 @@ signoff/chan_core.toml (DRC in KLayout's deck and Magic's full rules, LVS, extra
 row on chan_core alone and the layout fault) and signoff/crossed.toml end in SIGNOFF PASS. Only a
 last line of SIGNOFF PASS is signed off. The planted faults are caught: C2 of two units (drawn in
 the layout and the schematic) by the gain row and by the model's own gain (23.1 to 25.3 dB), swapped
-level OTA inputs by level_a1, and an open C1 unit in the layout by LVS. A whole run takes 14.5 to 16
-minutes on 8 cores.
+level OTA inputs by level_a1, and an open C1 unit in the layout by LVS. A whole run took 14.5 to 17.5
+minutes on 8 cores in three clean-clone runs.
 
 The datasheet, doc/datasheet.rst, gives every figure as minimum, typical and maximum over the
 corners with its conditions and source: latency, gain, levels, wake, thresholds, supply current
