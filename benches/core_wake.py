@@ -7,14 +7,13 @@ core) gives each bias pin's voltage awake and asleep. The judged run then holds 
 alone, its bias pins driven through 10 kOhm between those two voltages at each en edge, and goes
 through the wake bench's sequence. It prints settle_us and events as the wake bench does.
 """
-import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import score  # noqa: E402
-from ngspice_batch import SimulationError, simulate  # noqa: E402
+from ngspice_batch import SimulationError, command_environment, simulate  # noqa: E402
 
 BIAS_PINS = {"vbp_pr": "ib_pr", "vbn_sf": "ib_sf", "vldc1": "xdut.vldc1", "vldc2": "xdut.vldc2",
              "vbp_diff": "ib_diff", "vbp_cmp": "ib_cmp"}
@@ -133,10 +132,7 @@ wrdata waves.txt v(en) v(rst) v(on) v(off) v(a1) v(a2)
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder, header, netlist, vdd, _ = command_environment()
     except (KeyError, ValueError) as error:
         print(f"core_wake.py: needs signoff's environment ({error})", file=sys.stderr)
         return 1

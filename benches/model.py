@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -7,7 +6,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model_fit  # noqa: E402
-from ngspice_batch import SimulationError, simulate  # noqa: E402
+from ngspice_batch import SimulationError, command_environment, simulate  # noqa: E402
 
 BACKGROUNDS = [1e-12, 1e-11, 1e-10, 1e-9, 1e-8, 1e-7]  # replica photocurrent of the DC sweeps
 RATIOS = [0.1, 0.25, 0.5, 0.8, 1.0, 1.25, 2.0, 4.0, 10.0]  # pixel over replica
@@ -374,11 +373,7 @@ def run(root, folder, header, netlist, vdd, temp):
 def main():
     # signoff runs this as a command bench, once for each corner, in its environment
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
+        folder, header, netlist, vdd, temp = command_environment()
     except (KeyError, ValueError) as error:
         print(f"model.py: needs signoff's environment ({error})", file=sys.stderr)
         return 1

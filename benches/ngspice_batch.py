@@ -1,5 +1,7 @@
+import os
 import re
 import subprocess
+from pathlib import Path
 
 FAILURE = re.compile(r"^\s*error|aborted|iteration limit|singular matrix|failed!", re.IGNORECASE | re.MULTILINE)
 
@@ -23,3 +25,10 @@ def simulate(folder, name, text, environment=None, timeout=None):
     if result.returncode != 0 or FAILURE.search(log):
         raise SimulationError(f"{name}: ngspice failed (exit {result.returncode}), see {folder / name}.log")
     return log
+
+
+def command_environment():
+    """Folder, header, netlist, supply and temperature that signoff gives a command bench. A
+    missing or garbled variable raises KeyError or ValueError."""
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))

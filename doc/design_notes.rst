@@ -420,8 +420,9 @@ commit 970fcac unless another run is named, and comes from the extracted core.
   OFF comparator's offset read at its own trip, after the ON comparator had fired, came out
   -4.9 mV at tt in a run made while writing the bench; the comparator offsets are now read 2 us before each trip, which gives +1.7 to +2.2 mV
   for both at every corner. The 2 us include about 1 mV of the 0.5 mV/us ramp.
-* A step of the whole scene barely moves the pixel's A1: 0.06 mV at 1 nA and 0.3 mV at 100 nA
-  for a 20% step, against 9 and 11 mV that A1's gain would give. The line follows the replica
+* A step of the whole scene barely moves the pixel's A1. For a 20% step it moved 0.06 mV at 1 nA
+  and tt (a run made while writing the bench) and 0.26 to 0.51 mV at 100 nA over the corners
+  (the model bench's own step), against about 9 and 11 mV at tt that A1's gain would give. The line follows the replica
   at once because pixel and replica inputs share it as a common source, and the level loop only
   trims the current split. A first-order lag of the line behind the replica's pr fits the 100 nA
   step with 20 to 40 ns over the corners. A2's line cannot be fitted the same way, because a1_rep

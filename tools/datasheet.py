@@ -175,9 +175,9 @@ def characteristics(run, extra, corners, sweep):
         max(pick(local, "errors")), "", "E")
     global_runs = runs(extra, "global", corners)
     global_events = [value for name in ("on_events", "off_events") for prefix in ("up", "down")
-                     for value in pick_prefixed(global_runs, f"{prefix}_{name}")]
+                     for value in pick(global_runs, f"{prefix}_{name}")]
     add("Events after a +-20% step of the whole scene", "10 pA and 1 nA", None, None, max(global_events), "", "E2")
-    excursion = [value for prefix in ("up", "down") for value in pick_prefixed(global_runs, f"{prefix}_excursion_mv")]
+    excursion = [value for prefix in ("up", "down") for value in pick(global_runs, f"{prefix}_excursion_mv")]
     add("diff from vref during those steps", "10 pA and 1 nA, pedestal included", None, None, max(excursion), "mV",
         "E2")
 
@@ -188,15 +188,6 @@ def characteristics(run, extra, corners, sweep):
     core = json.loads((run.parent / "chan_core" / "report.json").read_text())["figures"]
     add("Area of chan_core", "drawn", None, core["chan_core.area_um2"], None, "um2", "L", digits=4)
     return rows
-
-
-def pick_prefixed(found, name):
-    values = []
-    for _, _, figures, _ in found:
-        values += figures.get(name, [])
-    if not values:
-        raise DatasheetError(f"no run printed {name}")
-    return values
 
 
 # PLOTS
