@@ -1,14 +1,16 @@
 * CHANNEL FROM ITS BLOCKS
 * Each loop is broken by a 0 V source from its forward side x_LOOP to its return side y_LOOP,
 * with a current injection on x_LOOP. All sources are zero unless a bench turns them on.
-Xbias en ib_pr ib_sf ib_a1 ib_a2 ib_lc ib_diff ib_cmp x_lc1 x_lc2 vdd 0 bias_gen
+Xbias en en_b ib_pr ib_sf ib_a1 ib_a2 ib_lc ib_diff ib_cmp vdd 0 bias_gen
 
 * PIXEL, BROKEN AT THE GATE OF MFB
+* Its preamps sit on line1 and line2, which the deck joins to vldc1 and vldc2 directly or
+* through the column's straps.
 Xpr pd y_pr x_pr pr ib_pr ib_sf vdd 0 photoreceptor
 Vbreak_pr x_pr y_pr dc 0 ac 0
 Iinject_pr 0 x_pr dc 0 ac 0
-Xa1 pr a1 x_lc1 vdd 0 preamp
-Xa2 a1 a2 x_lc2 vdd 0 preamp
+Xa1 pr a1 line1 vdd 0 preamp
+Xa2 a1 a2 line2 vdd 0 preamp
 
 * PIXEL WIRING
 * The extracted core's wiring (make layout; signoff extract), rounded, because the blocks here
@@ -22,7 +24,7 @@ Cw_amp_vdd y_pr vdd 3.4f
 Cw_amp_pr y_pr pr 2.5f
 Cw_pr pr 0 9.4f
 Cw_pr_vdd pr vdd 8.4f
-Cw_pr_vldc1 pr x_lc1 3.5f
+Cw_pr_vldc1 pr line1 3.5f
 Cw_pr_a1 pr a1 3.1f
 Cw_a1 a1 0 40f
 Cw_a2 a2 0 76f
@@ -45,12 +47,12 @@ Cw_diff diff 0 56f
 * LEVEL CONTROL, BROKEN AT EACH OTA OUTPUT
 * A flat copy of level_ctrl, kept in step with it, because the OTA outputs are inside it.
 Xpr_rep pd_rep amp_rep amp_rep pr_rep ib_pr ib_sf vdd 0 photoreceptor
-Xa1_rep pr_rep a1_rep x_lc1 vdd 0 preamp
-Xa2_rep a1_rep a2_rep x_lc2 vdd 0 preamp
-Xota1 ib_a1 a1_rep y_lc1 ib_lc vdd 0 lc_ota
-Xota2 ib_a2 a2_rep y_lc2 ib_lc vdd 0 lc_ota
-Xc1 a1_rep 0 sky130_fd_pr__cap_mim_m3_1 w=48 l=48
-Xc2 a2_rep 0 sky130_fd_pr__cap_mim_m3_1 w=48 l=48
+Xa1_rep pr_rep a1_rep vldc1 vdd 0 preamp
+Xa2_rep a1_rep a2_rep vldc2 vdd 0 preamp
+Xota1 a1_rep ib_a1 y_lc1 ib_lc vdd 0 lc_ota
+Xota2 a2_rep ib_a2 y_lc2 ib_lc vdd 0 lc_ota
+Xdrv1 x_lc1 vldc1 en en_b vdd 0 line_driver
+Xdrv2 x_lc2 vldc2 en en_b vdd 0 line_driver
 Cw_pd_rep pd_rep 0 5.5f
 Cw_pd_amp_rep pd_rep amp_rep 4.6f
 Cw_pd_vdd_rep pd_rep vdd 1f
@@ -60,12 +62,14 @@ Cw_amp_vdd_rep amp_rep vdd 3.4f
 Cw_amp_pr_rep amp_rep pr_rep 2.5f
 Cw_pr_rep pr_rep 0 9.4f
 Cw_pr_vdd_rep pr_rep vdd 8.4f
-Cw_pr_vldc1_rep pr_rep x_lc1 3.5f
+Cw_pr_vldc1_rep pr_rep vldc1 3.5f
 Cw_pr_a1_rep pr_rep a1_rep 3.1f
 Cw_a1_rep a1_rep 0 5f
 Cw_a2_rep a2_rep 0 5f
-Cw_vldc1 x_lc1 0 20f
-Cw_vldc2 x_lc2 0 20f
+Cw_ctl1 y_lc1 0 5f
+Cw_ctl2 y_lc2 0 5f
+Cw_vldc1 vldc1 0 20f
+Cw_vldc2 vldc2 0 20f
 Vbreak_lc1 x_lc1 y_lc1 dc 0 ac 0
 Iinject_lc1 0 x_lc1 dc 0 ac 0
 Vbreak_lc2 x_lc2 y_lc2 dc 0 ac 0

@@ -69,6 +69,7 @@ def operating_point_deck(root, header, netlist, vdd):
 .include {root}/ip/photoreceptor.spice
 .include {root}/ip/preamp.spice
 .include {root}/ip/lc_ota.spice
+.include {root}/ip/line_driver.spice
 .include {root}/ip/bias_gen.spice
 .include {root}/ip/level_ctrl.spice
 .include {root}/ip/channel.spice

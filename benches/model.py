@@ -106,8 +106,8 @@ def differencer_deck(root, header, netlist, a2_level):
 .include {netlist}
 .include {root}/ip/level_ctrl.spice
 Xcore pd en rst on off ib_pr ib_sf vldc1 vldc2 ib_diff ib_cmp vref von_ramp voff_ramp pr a1 a2 diff vdd 0 chan_core
-Xlevel pd_rep vldc1 vldc2 ib_a1 ib_a2 ib_pr ib_sf ib_lc vdd 0 level_ctrl
-Xbias en ib_pr ib_sf ib_a1 ib_a2 ib_lc ib_diff ib_cmp vldc1 vldc2 vdd 0 bias_gen
+Xlevel pd_rep vldc1 vldc2 ib_a1 ib_a2 ib_pr ib_sf ib_lc en en_b vdd 0 level_ctrl
+Xbias en en_b ib_pr ib_sf ib_a1 ib_a2 ib_lc ib_diff ib_cmp vdd 0 bias_gen
 Cw_vldc1 vldc1 0 10f
 Cw_vldc2 vldc2 0 10f
 Vdd vdd 0 {{vdd}}

@@ -10,6 +10,8 @@ Vstim_rep stim_rep 0 0
 Ven en 0 {vdd}
 .include benches/sources.inc
 .include benches/blocks.inc
+Rline1 vldc1 line1 1
+Rline2 vldc2 line2 1
 
 * PHOTOCURRENTS WITH SHOT NOISE
 * A transistor in weak inversion carries each photocurrent, so that its channel noise stands

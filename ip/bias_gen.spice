@@ -1,7 +1,7 @@
-.subckt bias_gen en ib_pr ib_sf ib_a1 ib_a2 ib_lc ib_diff ib_cmp vldc1 vldc2 vdd vss
+.subckt bias_gen en en_b ib_pr ib_sf ib_a1 ib_a2 ib_lc ib_diff ib_cmp vdd vss
 
 * ENABLE INVERTER
-XMinvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drives only switch gates
+XMinvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drives only switch gates, the line drivers' included
 XMinvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 
 * PMOS BIAS UNITS
@@ -27,26 +27,7 @@ XSlc ib_lc en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 XSa1 ib_a1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep
 XSa2 ib_a2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep
 
-* VLDC FEEDS
-* Each line gets the set current of the pixel stage and of its replica, so the OTA only
-* supplies the residual. The copy is a stack like the set point, so it mirrors the stack's
-* current whatever its density. The regular PMOS puts fp near vodc.
-XMc1 fp1 ib_a1 cm1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; copy of the XMa1 stack, 0.3 uA
-XMc1b cm1 sp1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XMf1 fp1 fp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; weak inversion, saturated at 0.2 V
-XMo1 vldc1 fp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.3 uA into vldc1
-XSf1 fp1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep
-XMc2 fp2 ib_a2 cm2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; copy of the XMa2 stack, 0.3 uA
-XMc2b cm2 sp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XMf2 fp2 fp2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as XMf1
-XMo2 vldc2 fp2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.3 uA into vldc2
-XSf2 fp2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep
-
-Cw_en_b en_b vss 2f
-Cw_fp1 fp1 vss 2f
-Cw_fp2 fp2 vss 2f
+Cw_en_b en_b vss 10f
 Cw_sp1 sp1 vss 1f
 Cw_sp2 sp2 vss 1f
-Cw_cm1 cm1 vss 1f
-Cw_cm2 cm2 vss 1f
 .ends bias_gen
