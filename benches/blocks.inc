@@ -51,8 +51,12 @@ Xa1_rep pr_rep a1_rep vldc1 vdd 0 preamp
 Xa2_rep a1_rep a2_rep vldc2 vdd 0 preamp
 Xota1 a1_rep ib_a1 y_lc1 ib_lc vdd 0 lc_ota
 Xota2 a2_rep ib_a2 y_lc2 ib_lc vdd 0 lc_ota
-Xdrv1 x_lc1 vldc1 en en_b vdd 0 line_driver
-Xdrv2 x_lc2 vldc2 en en_b vdd 0 line_driver
+Xdrv1 x_lc1 vldc1 en en_b vpreset vdd 0 line_driver
+Xdrv2 x_lc2 vldc2 en en_b vpreset vdd 0 line_driver
+XMpc pc ib_pr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpn pc pc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMps vpreset pc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpd vpreset vpreset vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cw_pd_rep pd_rep 0 5.5f
 Cw_pd_amp_rep pd_rep amp_rep 4.6f
 Cw_pd_vdd_rep pd_rep vdd 1f

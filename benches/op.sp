@@ -102,9 +102,9 @@ let sat_rep_a1_in = 1000*(abs(@m.xdut.xlevel.xa1.xmin1.msky130_fd_pr__pfet_01v8_
 echo "sat_rep_a1_in_mv = $&sat_rep_a1_in"
 let sat_rep_a2_in = 1000*(abs(@m.xdut.xlevel.xa2.xmin1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xlevel.xa2.xmin1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "sat_rep_a2_in_mv = $&sat_rep_a2_in"
-let sat_feed1 = 1000*(abs(@m.xdut.xbias.xmo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xmo1.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "sat_feed1_mv = $&sat_feed1"
-let sat_feed2 = 1000*(abs(@m.xdut.xbias.xmo2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xmo2.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "sat_feed2_mv = $&sat_feed2"
+let sat_driver1 = 1000*(abs(@m.xdut.xlevel.xdrv1.xmdrv.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlevel.xdrv1.xmdrv.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "sat_driver1_mv = $&sat_driver1"
+let sat_driver2 = 1000*(abs(@m.xdut.xlevel.xdrv2.xmdrv.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlevel.xdrv2.xmdrv.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "sat_driver2_mv = $&sat_driver2"
 .endc
 .end

@@ -252,6 +252,99 @@ at the gates of the operating-point table (doc/operating_point.rst), with the lo
 The offsets off the background follow the chain's DC gain: at k = 1/4 and 4 the pixel's a2 sits
 about -110 and +100 mV from vodc2 at tt, which the differencer's reset removes.
 
+Level lines for a column
+------------------------
+
+With 64 pixels on a vldc line the line carries about 9.6 uA at the background and its impedance
+falls to about 1/(64 gm) of a preamp input, so a five-transistor OTA on the line has almost no
+gain into it. Each line now has a PMOS driver (ip/line_driver.spice) whose gate the OTA drives,
+and bias_gen's fixed feed currents are gone. The same level control serves the channel (pixel and
+replica, 0.3 uA a line) and a column (64 pixels and the replica, up to about 20 uA a line).
+
+* An lvt driver of 80/0.5 conducts 0.15 uA at a Vsg of zero at ff_hot (single-device sweep), so
+  it could not hold the channel's 0.3 uA line. The driver is a regular pfet_01v8 of 160/0.5
+  (twenty fingers): 0.61 V of Vsg at 0.3 uA (ff_hot) to 1.06 V at 40 uA (ss_cold), which keeps
+  the gate inside the OTA's output range, and saturated with 0.2 V across it at 40 uA (its current
+  moves 4% between 0.2 and 0.4 V of Vsd).
+* The driver's gate is the high-impedance node of the loop. With the OTA at its old 4.5 uA (about
+  100 uS) a dominant pole there would need some 270 pF for a 100 kHz crossover, and a pole on the
+  replica outputs cannot dominate a gate of several megohms. The OTA no longer sources the line
+  current, so nothing asks for a large tail: it runs at one 0.5 uA unit with a 1:1 pair (about
+  7 uS), and the two 4.6 pF MIM capacitors moved from a1_rep and a2_rep to the driver gates (to
+  vdd, so that the held Vsg follows the supply). The crossover is then set by the OTA's
+  transconductance against 4.6 pF. The loop's gain from gate to replica output is about the same
+  at one pixel and at 64, because the driver's gm and the line's conductance both follow the line
+  current.
+* In sleep a transmission gate parts the OTA's output from the gate, which holds its voltage on
+  the 4.6 pF, and a switch in the driver's source (10/0.15) cuts the line. At wake the line comes
+  back at its own current, with no slewing of the gate.
+* ngspice does not carry an instance's ``m`` into the kit's device subcircuits: a preamp
+  instance with m = 16 drew one preamp's current. The column's stand-in
+  (benches/stand_in.inc) therefore repeats the preamp's fingers with the count on each device.
+
+The column_loops bench puts the live pixel at the far end of straps of 68 Ohm and 0.5 pF (metal3,
+3 um wide, 64 tiles of 67.5 um, in four segments) with a stand-in for the other 63 pixels: one
+photoreceptor and preamp groups of 63 pixels in all, lit at kcol times the replica. Figures from
+``signoff sim signoff/channel.toml loops`` and ``column_loops`` at the five corners, on the
+blocks' schematics with the drawn core's node capacitances (rows level1/level2_phase_margin and
+column_level1/column_level2_phase_margin, all backgrounds):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - One pixel (loops)
+     - 64 pixels (column_loops, kcol = 1)
+   * - Crossover, A1 loop
+     - 279 to 351 kHz
+     - 225 to 308 kHz
+   * - Crossover, A2 loop
+     - 283 to 359 kHz
+     - 210 to 286 kHz
+   * - Phase margin, A1 loop
+     - 53.7 deg (ff_hot) to 61.5 deg
+     - 62.7 deg (ff_hot) to 70.2 deg
+   * - Phase margin, A2 loop
+     - 56.8 deg (ff_hot) to 64.5 deg
+     - 66.8 deg (ff_hot) to 71.6 deg
+   * - Compensation
+     - 4.6 pF on each driver gate
+     - the same
+   * - Slew of the gate
+     - 0.5 uA into 4.6 pF and the driver's gate, about 0.1 V/us
+     - the same
+   * - Driver Vsg
+     - 0.61 (ff_hot) to 0.80 V (ss_cold), from the single-device sweep at 0.3 uA
+     - 0.79 (ff_hot) to 0.97 V (ss_cold), printed by column_loops
+
+With the stand-in at 1/2 and 2 times the replica (column_loops at 1 nA, ``--at kcol=0.5,2``, five
+corners), the stand-in's current on each strap and the live pixel's level error (k = 1, far end):
+
+.. list-table::
+   :header-rows: 1
+
+   * - kcol
+     - vldc1 strap
+     - vldc2 strap
+     - a1 from vodc1
+     - a2 from vodc2
+     - replica error
+   * - 1/2
+     - 12.1 to 14.4 uA
+     - 3.8 to 4.5 uA
+     - -3.1 to -4.1 mV
+     - -1.3 to +0.6 mV
+     - -1.2 to -3.0 mV
+   * - 2
+     - 5.2 to 5.6 uA
+     - 15.7 to 20.9 uA
+     - -1.9 to -3.1 mV
+     - -3.0 to -4.0 mV
+     - -1.4 to -3.2 mV
+
+The strap's drop to the far pixel is 0.61 mV at most. A dark column loads vldc1 and a bright one
+vldc2, because a pixel's a1 moves against its light and sets A2's input.
+
 Whole-scene changes
 -------------------
 

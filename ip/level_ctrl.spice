@@ -9,8 +9,17 @@ Xa2 a1_rep a2_rep vldc2 vdd vss preamp
 * The driver inverts, so the replica output goes to the OTA's non-inverting input.
 Xota1 a1_rep vodc1 ctl1 vbn_lc vdd vss lc_ota
 Xota2 a2_rep vodc2 ctl2 vbn_lc vdd vss lc_ota
-Xdrv1 ctl1 vldc1 en en_b vdd vss line_driver
-Xdrv2 ctl2 vldc2 en en_b vdd vss line_driver
+Xdrv1 ctl1 vldc1 en en_b vpreset vdd vss line_driver
+Xdrv2 ctl2 vldc2 en en_b vpreset vdd vss line_driver
+
+* GATE PRESET
+* A diode of the driver's type at ten times the channel's current density, from a copy of ib_pr,
+* which stays on through sleep. It carries 1 uA so that its 1/gm (about 40 kOhm) puts the zero
+* it adds to the gate's impedance near 1 MHz, above the loops' crossover.
+XMpc pc vbp_pr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; five copies of the ib_pr unit, 0.5 uA
+XMpn pc pc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode
+XMps vpreset pc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the diode, 1 uA
+XMpd vpreset vpreset vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=7 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; seven driver fingers, about 0.08 V above the channel's Vsg
 
 * WIRE ESTIMATES
 * The replica stays schematic. Its photoreceptor nodes carry the pixel's wiring as extracted

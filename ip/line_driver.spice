@@ -1,4 +1,4 @@
-.subckt line_driver ctl line en en_b vdd vss
+.subckt line_driver ctl line en en_b vpreset vdd vss
 
 * DRIVER
 * Regular PMOS, so the gate stays inside the OTA's output range: 0.61 V of Vsg at 0.3 uA (ff_hot,
@@ -13,8 +13,10 @@ XMpass_n gate en ctl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 XMpass_p gate en_b ctl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * COMPENSATION
-* The dominant pole of the level loop sits on the gate, to vdd so that the held Vsg follows the supply.
-Xcc vdd gate sky130_fd_pr__cap_mim_m3_1 w=48 l=48 ; 4.6 pF
+* The dominant pole of the level loop sits on the gate. Its capacitor returns to vpreset, a PMOS
+* diode below vdd, so the held Vsg follows the supply and an uncharged capacitor at power-up
+* leaves the gate near its operating point rather than at vdd.
+Xcc gate vpreset sky130_fd_pr__cap_mim_m3_1 w=48 l=48 ; 4.6 pF
 
 Cw_gate gate vss 5f
 Cw_src src vss 5f

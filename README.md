@@ -12,7 +12,9 @@ stacked weak-inversion diode loads, so its gain (1.6 to 1.85) does not follow it
 pixel at 1/4 to 4 times the replica's light works as one at the replica's light. A capacitive
 differencer (C1/C2 = 14) amplifies the change since the last reset, and two comparators detect ON
 and OFF. The bench resets the differencer after each event. The photoreceptors stay biased while
-the channel sleeps, so a wake does not disturb them.
+the channel sleeps, so a wake does not disturb them. Each level loop drives its vldc line through
+a PMOS line driver, so one level control holds the lines of one pixel or of a column of 64; the
+driver's gate keeps its voltage through sleep.
 
 ```
  pd ──► PHOTORECEPTOR ─pr─► A1 ─a1─► A2 ─a2─┤C1├─fg─► DIFFERENCER ─diff─┬─► COMPARATOR ON  ─► on
@@ -20,7 +22,9 @@ the channel sleeps, so a wake does not disturb them.
                            vldc1     vldc2            reset switch)
                              ▲         ▲
  pd_rep ► PHOTORECEPTOR ─► A1 rep ─► A2 rep         each replica output is held at its set point
-                             └─OTA1    └─OTA2        (vodc1, vodc2) by an OTA on its vldc line
+                             │         │             (vodc1, vodc2) by an OTA that drives the
+                             │         └─OTA2─►DRV2  gate of a PMOS line driver (DRV) on its
+                             └─OTA1─►DRV1            vldc line
 ```
 
 ## Results
@@ -163,7 +167,7 @@ plots from build/signoff/channel, build/datasheet and the sweep, naming the runs
 | ib_pr, ib_diff, ib_cmp | in | 100 nA each, drawn out of the pin (PMOS bias diodes) |
 | ib_sf | in | 100 nA into the pin (NMOS bias diode) |
 | ib_a1, ib_a2 | in | 300 nA into the pin; the pin voltage is the set point vodc1 (vodc2) |
-| ib_lc | in | 500 nA into the pin; each level OTA tail is nine copies |
+| ib_lc | in | 500 nA into the pin; each level OTA tail is one copy |
 | vref, von, voff | in | differencer reference 0.6 V, thresholds 0.495 V and 0.705 V |
 
 chan_core also brings pr, a1, a2 and diff out as test pins.
