@@ -9,24 +9,36 @@ test: pytest pending layout model signoff
 pytest:
 	python3 -m pytest -q tests
 
+# BUILT INPUTS
+# Every bench simulates the extracted core and every run loads the model, so each target that
+# runs signoff depends on both files. They are redrawn or recompiled only when their sources change.
+LAYOUT := build/layout/chan_core.mag
+MODEL := build/model/channel_model.osdi
+
+# A failed draw or compile leaves no target behind that would pass for up to date.
+.DELETE_ON_ERROR:
+
+layout: $(LAYOUT)
+model: $(MODEL)
+
 # chan_core drawn from the kit's generators into build/layout (mag, gds and the device cells)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout:
+$(LAYOUT): $(wildcard layout/*.tcl)
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/chan_core.tcl </dev/null >magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
 	@test -s build/layout/chan_core.gds || { echo "layout: no chan_core.gds written" >&2; exit 1; }
 
 # the Verilog-A model, which every run loads through [spice] osdi
-model:
+$(MODEL): $(wildcard model/*.va)
 	mkdir -p build/model
-	openvaf model/channel_model.va -o build/model/channel_model.osdi
+	openvaf model/channel_model.va -o $@
 
 # the layout picture in doc/, from the built GDS
-layout-png: layout
+layout-png: $(LAYOUT)
 	$(PYTHON_EXE) tools/layout_png.py build/layout/chan_core.gds doc/chan_core_layout.png
 
 # every configuration; a run that ends in FAIL or ERROR exits non-zero
-signoff:
+signoff: $(LAYOUT) $(MODEL)
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
@@ -35,20 +47,20 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 # one bench at one corner, e.g. make step CORNER=ss_cold
-$(BENCHES):
+$(BENCHES): $(LAYOUT) $(MODEL)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # pixel and replica step together, at 10 pA and 1 nA
-global:
+global: $(LAYOUT) $(MODEL)
 	signoff sim $(CONFIG) global --corner $(CORNER) --at iph=1e-11,1e-9
 
 # the model's ON and OFF thresholds against background at every corner, into doc/
-threshold-sweep: model layout
+threshold-sweep: $(LAYOUT) $(MODEL)
 	python3 tools/threshold_sweep.py
 
 # runs the datasheet takes beyond sign-off: supply awake and asleep, and the whole-scene step
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-datasheet-runs: model layout
+datasheet-runs: $(LAYOUT) $(MODEL)
 	rm -rf build/datasheet && mkdir -p build/datasheet
 	printf '%s\n' $(CORNERS) | xargs -P 8 -I{} signoff sim $(CONFIG) supply --corner {} --out build/datasheet/supply_{}
 	printf '%s\n' $(CORNERS) | xargs -P 8 -I{} signoff sim $(CONFIG) global --corner {} --at iph=1e-11,1e-9 --out build/datasheet/global_{}
@@ -59,5 +71,5 @@ datasheet:
 	@test -n "$(RUN_NAME)" -a -n "$(EXTRA_NAME)" || { echo "datasheet: give RUN_NAME and EXTRA_NAME" >&2; exit 1; }
 	python3 tools/datasheet.py --run-name "$(RUN_NAME)" --extra-name "$(EXTRA_NAME)"
 
-op-table:
+op-table: $(LAYOUT) $(MODEL)
 	python3 tools/op_table.py --config $(CONFIG) --output doc/operating_point.rst
