@@ -9,7 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 SETTLE_TOLERANCE = 0.03
-PEDESTAL_DELAY = 2e-6
+# diff settles with about 2.4 us of time constant against the comparators' inputs, so the
+# pedestal is read eight time constants after the reset release. At 2 us it read several mV low.
+PEDESTAL_DELAY = 20e-6
 
 
 def figure_line(name, value):
@@ -70,12 +72,15 @@ def step_figures(waves, options):
         figures["events"] = len(on_in) + len(off_in)
 
     # reset pedestal
-    release = first_reset_release(waves, vdd)
-    if release is not None and "v(diff)" in waves and "v(vref)" in waves:
-        at = release + PEDESTAL_DELAY
-        if at <= t[-1]:
-            difference = waves["v(diff)"] - waves["v(vref)"]
-            figures["pedestal_mv"] = measure.value_at(t, difference, at) * 1e3
+    releases = measure.falling_edges(t, column(waves, "v(rst)"), vdd / 2)
+    if not len(releases):
+        raise measure.WavesError("rst is never released, so there is no pedestal to read")
+    at = float(releases[0]) + PEDESTAL_DELAY
+    if at > t[-1]:
+        raise measure.WavesError(f"the record ends at {t[-1] * 1e6:.3f} us, before diff settles "
+                                 f"{PEDESTAL_DELAY * 1e6:g} us after the reset release at {releases[0] * 1e6:.3f} us")
+    difference = column(waves, "v(diff)") - column(waves, "v(vref)")
+    figures["pedestal_mv"] = measure.value_at(t, difference, at) * 1e3
 
     # diff drift
     if options.drift_from is not None:

@@ -2,7 +2,8 @@ step: one pixel photocurrent step from the settled state, 2 ms window
 .param iph={iph} ratio={ratio}
 
 * TIMING
-* The first 2 ms after reset release carry no step, for the drift of diff.
+* The first 2 ms after reset release carry no step, for the drift of diff and for the pedestal,
+* which score.py reads 20 us after release once diff has settled.
 * A second reset then starts the step window from a fresh reset, as after an event.
 .param t_rel=10u t_drift_end=2.012m t_reset=2.02m t_step=2.05m t_end=4.05m
 

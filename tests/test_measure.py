@@ -299,7 +299,7 @@ def test_step_up(tmp_path, capsys):
     code, figures, _ = run_score(["step", path], capsys)
     assert code == 0
     assert figures == {"latency_us": pytest.approx(199.5), "wrong_events": 0, "events": 2,
-                       "pedestal_mv": pytest.approx(2.5)}
+                       "pedestal_mv": pytest.approx(5.0)}
 
 
 def test_step_up_with_wrong_event(tmp_path, capsys):
@@ -340,7 +340,7 @@ def test_step_drift_keeps_sign(tmp_path, capsys):
     path = step_file(tmp_path / "waves.txt", 1.2, diff_points=diff)
     _, figures, _ = run_score(["step", path, "--drift-from", "10e-6", "--drift-to", "90e-6"], capsys)
     assert figures["drift_mv"] == pytest.approx(-2.4)
-    assert figures["pedestal_mv"] == pytest.approx(-1.5)
+    assert figures["pedestal_mv"] == pytest.approx(0.0)
     _, figures, _ = run_score(["step", path, "--drift-from", "90e-6", "--drift-to", "10e-6"], capsys)
     assert figures["drift_mv"] == pytest.approx(2.4)
 
@@ -361,10 +361,60 @@ def test_step_without_step_prints_no_count(tmp_path, capsys):
 
 
 def test_step_from_ngspice_file(capsys):
-    code, figures, _ = run_score(["step", CASES / "ngspice45_step.txt"], capsys)
+    code, figures, _ = run_score(["step", CASES / "ngspice45_step_settled.txt"], capsys)
     assert code == 0
     assert figures == {"latency_us": pytest.approx(20.0), "wrong_events": 0, "events": 1,
-                       "pedestal_mv": pytest.approx(4.0)}
+                       "pedestal_mv": pytest.approx(4.0, abs=0.01)}
+
+
+# PEDESTAL
+
+def settling_diff(release, start_mv, final_mv, tau=2.4e-6, step=0.1e-6):
+    times = release + np.arange(0, 60e-6, step)
+    values = 0.6 + 1e-3 * (final_mv + (start_mv - final_mv) * np.exp(-(times - release) / tau))
+    return [(0.0, 0.6 + 1e-3 * start_mv)] + list(zip(times, values))
+
+
+def test_step_pedestal_read_once_diff_settles(tmp_path, capsys):
+    # Read 2 us after release, this record gives 0.8 mV.
+    path = step_file(tmp_path / "waves.txt", 1.2, diff_points=settling_diff(303e-6, -2.0, 3.0))
+    code, figures, _ = run_score(["step", path], capsys)
+    assert code == 0
+    assert figures["pedestal_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_step_pedestal_from_first_release(tmp_path, capsys):
+    path = step_file(tmp_path / "waves.txt", 1.2, on=[400e-6], diff_points=settling_diff(303e-6, 1.0, -4.0))
+    _, figures, _ = run_score(["step", path], capsys)
+    assert figures["pedestal_mv"] == pytest.approx(-4.0, abs=0.01)
+
+
+def test_step_record_ending_before_diff_settles_fails(capsys):
+    # The reset is released at 55.5 us and the record ends at 70 us.
+    code, figures, captured = run_score(["step", CASES / "ngspice45_step.txt"], capsys)
+    assert code != 0 and figures == {}
+    assert "before diff settles" in captured.err
+
+
+@pytest.mark.parametrize("name", ["v(rst)", "v(diff)", "v(vref)"])
+def test_step_without_pedestal_input_fails(tmp_path, capsys, name):
+    path = step_file(tmp_path / "waves.txt", 1.2, on=[300e-6])
+    waves = measure.read_waves(path)
+    del waves[name]
+    write_waves(path, waves)
+    code, figures, captured = run_score(["step", path], capsys)
+    assert code != 0 and figures == {}
+    assert name in captured.err
+
+
+def test_step_without_reset_release_fails(tmp_path, capsys):
+    path = step_file(tmp_path / "waves.txt", 1.2, on=[300e-6])
+    waves = measure.read_waves(path)
+    waves["v(rst)"] = np.zeros_like(waves["time"])
+    write_waves(path, waves)
+    code, figures, captured = run_score(["step", path], capsys)
+    assert code != 0 and figures == {}
+    assert "never released" in captured.err
 
 
 def test_step_missing_column_fails(tmp_path, capsys):
@@ -481,10 +531,11 @@ def test_broken_input_fails(capsys, kind, name):
 
 def test_command_line(tmp_path):
     command = [sys.executable, str(ROOT / "benches" / "score.py")]
-    result = subprocess.run(command + ["step", str(CASES / "ngspice45_step.txt")], capture_output=True, text=True)
+    result = subprocess.run(command + ["step", str(CASES / "ngspice45_step_settled.txt")], capture_output=True,
+                            text=True)
     assert result.returncode == 0
     assert result.stdout.splitlines() == ["latency_us = 20.0000", "wrong_events = 0", "events = 1",
-                                          "pedestal_mv = 4.0000"]
+                                          "pedestal_mv = 3.9982"]
     for name in ["missing.txt", "garbled.txt"]:
         result = subprocess.run(command + ["function", str(CASES / name)], capture_output=True, text=True)
         assert result.returncode != 0
