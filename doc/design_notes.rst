@@ -67,9 +67,12 @@ Differencer
   n-well, and LVS must see the body on vref.
 * With ngspice's default tolerances the pedestal came out wrong by about 2.6 mV. The
   configuration sets ``reltol=1e-4 chgtol=1e-18`` besides ``gmin=1e-15``.
-* The pedestal is now under 1 mV in the differencer's own bench and -0.9 to -2.8 mV in the
-  channel (step bench). The differencer amplifier's random offset (sigma 2.6 mV, 30 samples at
-  tt) adds to diff - vref, so a pedestal taken under mismatch will read higher.
+* The pedestal is now under 1 mV in the differencer's own bench. The step bench gave -0.9 to
+  -2.8 mV in the channel on the schematic, but it read diff 2 us after reset release, before
+  diff had settled (see Bench repairs), so those figures leave out the settling. The
+  extracted core's settled pedestal is given under Drawn core. The differencer amplifier's random
+  offset (sigma 2.6 mV, 30 samples at tt) adds to diff - vref, so a pedestal taken under mismatch
+  will read higher.
 
 Comparator
 ----------
@@ -271,6 +274,31 @@ Bench repairs
   with the 200 fF Miller capacitor. It now waits 2 ms (scaled as 1/iph) and prints
   pr_settled_pct, 99.1 at ss_hot and 10 pA with the 100 fF capacitor and 99.8 with the final
   72 fF capacitor.
+* The step bench read the reset pedestal 2 us after release, but diff settles with about 2.4 us
+  of time constant against the comparators' 0.4 pF, and in one sample of the review it rose
+  15 mV between 10.5 and 19.9 us after release. The bench now reads the pedestal 20 us after the
+  first release, in the 2 ms before the step, and score.py fails a record that lacks rst, diff
+  or vref or ends before that time. drift_mv started at 12 us and so took in the settling
+  (1.88 mV at tt). It now starts at the pedestal's time and reads -0.10 to +0.11 mV over the
+  corners. The settled pedestals are in the table under Drawn core.
+* The threshold bench started its ramp 10 us after release and took the first ON event after the
+  ramp's start. An ON event while diff settled went unseen, and the bench's reset after it gave
+  the sample a second start. A sample without an ON event printed no on_pct. The ramp now starts
+  20 us after release. A sample whose first ON event comes before the ramp prints an on_pct of 0,
+  because its threshold is at or below 0% of contrast. One with no ON event prints the ramp's
+  last contrast (41.6%), a lower bound of its threshold. Either case pulls the spread up, and one
+  with no event fails the 3% sigma row alone. The bench also prints stray_events, the ON events
+  before the ramp plus every OFF event, which the project row threshold_stray_events holds at 0 in
+  each of 30 samples at tt and ff_cold. ``signoff sim signoff/channel.toml threshold --corner tt
+  --samples 30`` at commit a81b8ad gave on_pct 11.50% with a sigma of 1.05% (9.21% to 14.71%),
+  diff_start_mv 603.1 mV with a sigma of 9.8 mV (diff itself, 3.1 mV above vref on average), every
+  ON event on the ramp and no stray event.
+* The bench targets of the Makefile ran signoff without drawing the core or compiling the model,
+  so on a fresh clone every bench run failed for want of build/layout/chan_core.mag. The drawn
+  core (build/layout/chan_core.mag, from layout/*.tcl) and the model
+  (build/model/channel_model.osdi, from model/*.va) are now file targets, and every target that
+  simulates depends on both. They are rebuilt only when missing or older than their sources, so
+  ``make layout`` no longer redraws a core that is up to date.
 
 Crossed corners
 ---------------
@@ -363,17 +391,49 @@ After extraction, with every row re-run on the extracted netlist:
 * diff rose 80 mV after each reset release at tt (52 mV plus 52 mV of slow settling at ff, 70 C),
   and at ff, 70 C and 10 pA the channel fired about 120 OFF events after an ON step. The middle
   channel had diff's track between hold's and sleep's, with 6.9 and 7.5 fF to them. diff now
-  runs between vdd and vss, which left 18 mV of pedestal and 12 mV of settling at tt.
+  runs between vdd and vss, which left about 30 mV at tt once diff had settled (18 mV read 2 us
+  after release and 12 mV more of settling after that).
 * That remainder failed the 20% ON step at ff, 0 C (1 nA and 10 pA gave no event). The reset's
   charge balance was trimmed on the schematic, where a2 carried 3 fF; drawn, C1's bottom plate
   gives a2 76 fF, so a2 no longer follows fg when the switch opens and the balance moves. Taking
   out the parasitics of single nets showed that the hold and inverter-chain loads also move it. We
   re-trimmed xdummy's length on the extracted core, which moves diff by about -0.9 mV for each
-  10 nm: 0.19 um gave 30 mV at tt, 0.45 um gave 7 mV, and 0.5 um (kept) gives pedestal plus
-  settling of -6.0 (ss, 70 C) to 11.6 mV (ff, 0 C), 2.8 mV at tt (step bench, 1 nA, in the
-  sign-off run named in the README). On the schematic, which lacks a2's plate parasitic, the same dummy gives a pedestal of
-  -26.9 mV and 5.0 mV more of settling at tt, so the schematic is no longer the reference for this
-  figure.
+  10 nm: 0.19 um gave 30 mV at tt, 0.45 um gave 7 mV, and 0.5 um (kept) gives the pedestals in
+  the table below. On the schematic, which lacks a2's plate parasitic, the same dummy gives
+  -32.0 mV at tt and 1 nA once diff has settled (-26.9 mV read 2 us after release), so the
+  schematic is no longer the reference for this figure.
+
+The table gives the pedestal after trimming, from ``signoff sim signoff/channel.toml step
+--corner C`` at each corner on the extracted core at commit d4fb430, whose reset circuit and
+layout are those landed at 18b90f4. The step bench reads it 20 us after the first reset
+release, once diff has settled, and it is the same within 0.01 mV at 10 pA, 1 nA and 10 nA. The
+last column is diff in the same runs 2 us after release, where the bench used to read it. A
+change to the reset circuit, the hold routing or a2's wiring moves these figures, and the runs
+must then be repeated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pedestal
+     - diff - vref 2 us after release
+   * - tt
+     - 2.79 mV
+     - 0.91 mV
+   * - ss_cold
+     - -2.52 mV
+     - -3.07 mV
+   * - ss_hot
+     - -6.09 mV
+     - -5.74 mV
+   * - ff_cold
+     - 11.57 mV
+     - 8.18 mV
+   * - ff_hot
+     - 4.90 mV
+     - 2.39 mV
+
+The schematic figure is from the same bench with ``--schematic --at iph=1e-9`` at tt.
 
 signoff/chan_core.toml holds one row on chan_core alone, as its kind asks: a wake bench whose
 only devices are the extracted core's. chan_core takes its bias as voltages, which come from the

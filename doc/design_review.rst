@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, against the specification
 Each finding below was worked as a concrete failing case; the plan was fixed and no limit was
 eased. A second review of the plan added one more case (row 11). In rows 1 to 27 the status
 column gives the state on the schematic, from the sign-off run at commit c3a1d98; rows 28 to 33
-give the extracted core's, from the run named in the README.
+give the extracted core's, from the run named in the README, and rows 34 and 35 name their own
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -258,7 +259,8 @@ The reviewer did not check the mismatch of the stacked loads, the cascoded feed'
 area of the fourteen MIM units. The first two are in the design notes (30-sample mismatch runs)
 and in the operating-point table (feed saturation margins); the area waits for the drawn core.
 
-Drawing the core and re-running every row on its extracted netlist added these cases:
+Drawing the core and re-running every row on its extracted netlist added these cases, and the
+review of the drawn core and the model added rows 34 and 35 on two benches:
 
 .. list-table::
    :header-rows: 1
@@ -320,3 +322,26 @@ Drawing the core and re-running every row on its extracted netlist added these c
      - Threshold sweep: ON 11.30% at 1 nA and tt from the model on a slow ramp. The threshold
        bench's 30 mismatch samples on the transistors average 11.50% on its 2.5 ms ramp, which
        reads about 0.4% high (design notes, bench repairs).
+   * - 34
+     - The step bench read the reset pedestal 2 us after release, while diff settles with about
+       2.4 us of time constant against the comparators' 0.4 pF. pedestal_mv left out the settling
+       (0.91 mV against 2.79 mV settled at tt, 8.18 against 11.57 mV at ff_cold), and drift_mv,
+       which started at 12 us, took it in.
+     - minor
+     - The pedestal is read 20 us after the first release, in the quiet 2 ms before the step, and
+       the drift starts there. A record without rst, diff or vref, or one that ends before that
+       time, fails. The tests hold a settling record to its settled value.
+     - Step bench's pedestal_mv on the extracted core: -6.09 mV (ss_hot) to 11.57 mV (ff_cold),
+       2.79 mV at tt; drift_mv within 0.11 mV (design notes, Drawn core).
+   * - 35
+     - The threshold bench took the first ON event after its ramp's start, so an ON event while
+       diff settled passed unseen and the sample was measured again after the bench's reset. A
+       sample with no event printed no on_pct, and the ramp started 10 us after release, before
+       diff had settled.
+     - serious for the row's meaning
+     - The ramp starts 20 us after release. An ON event before the ramp prints on_pct = 0 (the
+       threshold is at or below 0%), and no ON event prints the ramp's last contrast, 41.6%, as a
+       lower bound. ON events before the ramp and every OFF event are printed as stray_events.
+     - threshold_sigma and threshold_sigma_ff_cold; new project row threshold_stray_events (0 in
+       each of 30 samples at tt and ff_cold). At tt: on_pct 11.50% with a sigma of 1.05%, no
+       stray event (design notes, Bench repairs); not yet run at ff_cold with this bench.
