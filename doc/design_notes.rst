@@ -281,6 +281,18 @@ replica, 0.3 uA a line) and a column (64 pixels and the replica, up to about 20 
 * In sleep a transmission gate parts the OTA's output from the gate, which holds its voltage on
   the 4.6 pF, and a switch in the driver's source (10/0.15) cuts the line. At wake the line comes
   back at its own current, with no slewing of the gate.
+* With the capacitor returned to vdd, an uncharged capacitor at power-up left the gate at vdd.
+  The OTA then slewed it down for about 8 us after en while the preamps pulled the lines down,
+  and in the function scenario a pixel at 1/4 of the replica fired ON 19 us after reset release
+  (local_range at tt, ss_cold, ss_hot and ff_hot; full ``signoff run`` on the working tree). The
+  capacitor now returns to vpreset, a PMOS diode of the driver's type at 1 uA and ten times the
+  channel's current density, fed from a copy of ib_pr so that it stays on through sleep. At
+  power-up the gate comes up with vpreset, within about 0.1 V of its operating point, and the
+  same four runs gave no failed window. The diode's 1/gm (about 40 kOhm) puts a zero in the
+  gate's impedance near 1 MHz, above the crossover, which added 10 to 15 deg of phase margin.
+  With an ideal preset in the same deck at tt, diff still settled 70 mV below vref over the first
+  80 us after release at k = 1/4, as on the landed design (the pixel's photoreceptor settles on
+  its own time constant after power-up), so that case keeps about 35 mV to the ON threshold.
 * ngspice does not carry an instance's ``m`` into the kit's device subcircuits: a preamp
   instance with m = 16 drew one preamp's current. The column's stand-in
   (benches/stand_in.inc) therefore repeats the preamp's fingers with the count on each device.
@@ -299,19 +311,19 @@ column_level1/column_level2_phase_margin, all backgrounds):
      - One pixel (loops)
      - 64 pixels (column_loops, kcol = 1)
    * - Crossover, A1 loop
-     - 279 to 351 kHz
-     - 225 to 308 kHz
+     - 303 to 374 kHz
+     - 249 to 335 kHz
    * - Crossover, A2 loop
-     - 283 to 359 kHz
-     - 210 to 286 kHz
+     - 303 to 374 kHz
+     - 218 to 309 kHz
    * - Phase margin, A1 loop
-     - 53.7 deg (ff_hot) to 61.5 deg
-     - 62.7 deg (ff_hot) to 70.2 deg
+     - 65.6 deg (ff_hot) to 75.1 deg
+     - 71.0 deg (ff_hot) to 81.8 deg
    * - Phase margin, A2 loop
-     - 56.8 deg (ff_hot) to 64.5 deg
-     - 66.8 deg (ff_hot) to 71.6 deg
+     - 72.0 deg (ff_hot) to 80.1 deg
+     - 76.2 deg (ff_hot) to 84.1 deg
    * - Compensation
-     - 4.6 pF on each driver gate
+     - 4.6 pF from each driver gate to vpreset
      - the same
    * - Slew of the gate
      - 0.5 uA into 4.6 pF and the driver's gate, about 0.1 V/us
@@ -347,6 +359,12 @@ corners), the stand-in's current on each strap and the live pixel's level error 
 
 The strap's drop to the far pixel is 0.61 mV at most. A dark column loads vldc1 and a bright one
 vldc2, because a pixel's a1 moves against its light and sets A2's input.
+
+With the line drivers the wake bench settles in 2.49 (ff_cold) to 3.51 us (ss_hot) with no event
+(wake at the five corners), against 4.31 us before, and the supply bench reads 4.28 uA at tt
+against 12.7 uA, most of the difference being the two OTAs' tails (4.5 uA each before). The level
+rows read 1.50 mV at most (level, five corners) and the gain row 29.75 to 31.89 dB (gain, five
+corners), from a full run before the preset was added; the preset changes no operating point.
 
 Whole-scene changes
 -------------------

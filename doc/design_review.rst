@@ -345,3 +345,24 @@ review of the drawn core and the model added rows 34 and 35 on two benches:
      - threshold_sigma and threshold_sigma_ff_cold; new project row threshold_stray_events (0 in
        each of 30 samples at tt and ff_cold). At tt: on_pct 11.50% with a sigma of 1.05%, no
        stray event (design notes, Bench repairs); not yet run at ff_cold with this bench.
+   * - 36
+     - A five-transistor OTA cannot hold a line that 64 pixels hang on (about 9.6 uA, 1/(64 gm)),
+       and a line driver compensated at its gate needs some 200 pF at the OTA's 4.5 uA. That
+       gate slews at about 20 mV/us, so a gate that sleeps at vdd takes 17 to 30 us to reach its
+       operating point and the channel's wake_settle row fails. In a first cut with the gate's
+       capacitor returned to vdd, the gate started at vdd after power-up, the lines stayed down
+       for 8 us after en, and a pixel at 1/4 of the replica fired ON in the wake interval of the
+       function scenario at tt, ss_cold, ss_hot and ff_hot (local_range).
+     - serious
+     - A PMOS line driver on each line (regular pfet 160/0.5) whose gate the OTA drives. The OTA
+       no longer sources line current, so it runs at one 0.5 uA unit with a 1:1 pair, and a
+       4.6 pF MIM on each gate is the dominant pole. A transmission gate parts the OTA from the
+       gate in sleep and a switch in the driver's source cuts the line, so the gate holds its
+       voltage. The gate's capacitor returns to a preset diode at ten times the channel's current
+       density, so an uncharged capacitor at power-up leaves the gate near its operating point.
+       bias_gen's feed currents are gone.
+     - column_level1_phase_margin and column_level2_phase_margin (71.0 deg or more, 64 pixels),
+       level1_phase_margin and level2_phase_margin (65.6 deg or more), wake_settle (3.5 us at
+       most, no event) and local_range (no failed window) at every corner; schematic level
+       control with the extracted core, runs named in the design notes (Level lines for a
+       column).
