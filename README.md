@@ -135,17 +135,18 @@ judges the rows; it is not part of this repository. Only a last line of SIGNOFF 
 off.
 
 ```
-make layout                  # draws chan_core into build/layout (Magic, the kit's generators)
-make model                   # compiles the Verilog-A model into build/model (OpenVAF)
 make function CORNER=tt      # the channel's main bench: the whole scenario at 10 pA, 1 nA and 10 nA
 make local_range CORNER=tt   # the same with the pixel at 1/4 and 4 times the replica's 1 nA
 make global CORNER=tt        # pixel and replica step together (no row)
+make column_loops CORNER=tt  # both level loops with 64 pixels on the lines
 bash .ci/run                 # installs what the tests use, then runs make test
 ```
 
 `make test` runs the Python tests, prints `signoff/pending`, draws the layout, compiles the model
 and runs `signoff run` on every configuration in `signoff/`. The benches simulate the extracted
-core and every run loads the model, so `make layout` and `make model` come first. `make layout-png` rewrites doc/chan_core_layout.png from the built
+core and every run loads the model, so every bench target first draws the layout (`make layout`,
+into build/layout) and compiles the model (`make model`, into build/model) when their sources
+have changed. `make layout-png` rewrites doc/chan_core_layout.png from the built
 GDS with KLayout's Python (`$PYTHON_EXE`). Each bench can be run alone at one corner (`make step
 CORNER=ss_cold`), and `make op-table` rewrites `doc/operating_point.rst`.
 
