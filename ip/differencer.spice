@@ -38,34 +38,34 @@ xc2 fg diff sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 * leaks about 70 fA to the substrate at ff, 70 C. The switch is split at reset_mid, which is
 * clamped to vref while open, so that diff below vref never forward-biases the p-well next to fg.
 xreset_fg fg hold_fast reset_mid vref sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the dummy's width
-xdummy fg release fg vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half of xreset_fg in width, length trimmed on the extracted core so the pedestal stays within 12 mV over the corners
-xreset_diff reset_mid hold_late diff vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xreset_fg
+xdummy fg release fg vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half of xreset_fg in width, length trimmed on the extracted core for a mean pedestal near zero over mismatch samples
+xreset_diff reset_mid hold diff vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xreset_fg
 xclamp reset_mid release vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only holds reset_mid
 
-* RELEASE TIMING
-* xreset_fg opens on an edge sharpened by three inverters, so its charge divides between fg and
-* diff by capacitance whatever the edge of holdb. release then rises on a starved pull-up some
-* tens of ns later, so the dummy takes its charge from fg alone and the pedestal tracks the corner.
-xfast1_p fast1 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
-xfast1_n fast1 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
-xfast2_p fast2 fast1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
-xfast2_n fast2 fast1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
-xfast3_p hold_fast fast2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
-xfast3_n hold_fast fast2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
+* RESET SEQUENCE
+* holdb rises at reset release. xreset_fg opens first and alone, on hold_fast, three inverters on.
+* release then rises on a starved pull-up, and hold, which this block drives for the comparators,
+* falls tens of ns later. The dummy, xreset_diff and the comparators therefore move after fg is
+* cut off, so their kicks land on it as fixed charge instead of following the skew between edges.
+xfast1_p fast1 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 0.42 um2 for matching, long against off-state leakage
+xfast1_n fast1 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ four times the minimum area for matching, long against off-state leakage
+xfast2_p fast2 fast1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xfast1_p
+xfast2_n fast2 fast1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xfast1_n
+xfast3_p hold_fast fast2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xfast1_p
+xfast3_n hold_fast fast2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xfast1_n, and a sharp edge for xreset_fg
 
 xstarve starve vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one bias unit, conducts only while release rises
-xrelease_pa release_mid hold starve vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
-xrelease_pb release hold_fast release_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
-xrelease_na release hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
-xrelease_nb release hold_fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
-xlate_p hold_late release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
-xlate_n hold_late release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against off-state leakage
+xrelease_p release hold_fast starve vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as the chain, so that the row abuts
+xrelease_n release hold_fast vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as the chain, so that the row abuts
+xhold_p hold release vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives both comparators' hold
+xhold_n hold release vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives both comparators' hold
 
 * SLEEP CLAMP
 xsleep diff sleep vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only holds diff
 .ends differencer_network
 
 * DIFFERENCER
+* hold is an output: it follows holdb inverted, and falls only once xreset_fg has opened.
 .subckt differencer a2 diff vref hold holdb sleep vbp vdd vss
 xamp fg vref diff vbp vdd vss differencer_amp
 xnetwork a2 fg diff vref hold holdb sleep vbp vdd vss differencer_network

@@ -108,7 +108,7 @@ if {[catch {
     units microns
 
     set pitch 0.5
-    set chan(bottom) [lay::channel 0.35 {vss hold}]
+    set chan(bottom) [lay::channel 0.35 {vss}]
     set ylow 1.4
     place hold h 0 $ylow
     place comparator con [expr {[lindex $edge(h) 2] + 2.0}] $ylow
@@ -133,7 +133,7 @@ if {[catch {
     wire {
         vss      {h.vss con.vss coff.vss pr.vss a1.vss a2.vss diff.vss}
         vdd      {h.vdd con.vdd coff.vdd pr.vdd a1.nw a2.nw diff.vdd}
-        hold     {h.hold con.hold coff.hold diff.hold}
+        hold     {diff.hold con.hold coff.hold}
         sleep    {h.sleep diff.sleep}
         holdb    {h.holdb diff.holdb}
         en       {h.en}
@@ -161,7 +161,6 @@ if {[catch {
     riser_col vdd -0.6 {middle top}
     riser_col a1 [expr {[lindex $edge(a1) 2] + 1.0}] {middle top}
     riser_col a2 [expr {[lindex $edge(a2) 2] + 0.9}] {middle top}
-    riser_col hold [expr {[lindex $edge(h) 2] + 1.0}] {bottom middle}
     riser_col vss -1.3 {bottom middle}
     check_verticals
 

@@ -135,59 +135,54 @@ proc draw_differencer {prefix x0 y0} {
     differencer::paint metal3 17.95 22.6 18.35 23.2
     differencer::paint via3 17.99 22.74 18.31 23.06
 
-    # RELEASE LOGIC, N ROW
-    set small_n [list w 0.42 l 0.3 nf 1 {*}$ring]
-    differencer::dev release_na $nmos 21.6  7.8 [list {*}$small_n viagl 100]
-    differencer::dev release_nb $nmos 23.33 7.8 $small_n
-    differencer::dev late_n     $nmos 25.06 7.8 $small_n
-    differencer::dev fast3_n    $nmos 26.79 7.8 $small_n
-    differencer::dev fast2_n    $nmos 28.52 7.8 $small_n
-    differencer::dev fast1_n    $nmos 30.25 7.8 $small_n
+    # RESET SEQUENCE, N ROW
+    set logic_n [list w 0.84 l 0.3 nf 1 {*}$ring]
+    differencer::dev release_n $nmos 23.33 7.8 [list {*}$logic_n viagl 100]
+    differencer::dev hold_n    $nmos 25.06 7.8 $logic_n
+    differencer::dev fast3_n   $nmos 26.79 7.8 $logic_n
+    differencer::dev fast2_n   $nmos 28.52 7.8 $logic_n
+    differencer::dev fast1_n   $nmos 30.25 7.8 $logic_n
 
-    differencer::track 6.35 {release_na.b release_na.sd0 release_nb.sd1 late_n.sd1 fast3_n.sd0 fast2_n.sd0 fast1_n.sd0} "" 25.9
-    differencer::track 6.95 {release_na.sd1 release_nb.sd0} "" 25.0
-    differencer::track 6.95 {late_n.sd0} "" 26.9
+    differencer::track 6.35 {release_n.b release_n.sd1 hold_n.sd1 fast3_n.sd0 fast2_n.sd0 fast1_n.sd0} 25.9
+    differencer::track 6.95 {release_n.sd0} "" 25.0
+    differencer::track 6.95 {hold_n.sd0} "" 26.9
     differencer::track 6.95 {fast2_n.sd1} 28.9
     differencer::track 6.95 {fast1_n.sd1} 30.8
     differencer::track 7.55 {fast3_n.sd1} 23.7
 
-    differencer::track 9.85 {release_na.g} 21.95
-    differencer::track 9.85 {late_n.g} 25.0
+    differencer::track 9.85 {hold_n.g} 25.0
     differencer::track 9.85 {fast3_n.g} "" 28.9
     differencer::track 9.85 {fast1_n.g} "" 32.7
-    differencer::track 10.45 {release_nb.g} 23.7
+    differencer::track 10.45 {release_n.g} 23.7
     differencer::track 10.45 {fast2_n.g} "" 30.8
 
-    # RELEASE LOGIC, P ROW
-    set small_p [list w 0.42 l 0.5 nf 1 {*}$ring]
-    differencer::dev release_pa $pmos 21.4  12.0 [list {*}$small_p viagl 100]
-    differencer::dev release_pb $pmos 23.33 12.0 $small_p
-    differencer::dev late_p     $pmos 25.26 12.0 $small_p
-    differencer::dev fast3_p    $pmos 27.19 12.0 $small_p
-    differencer::dev fast2_p    $pmos 29.12 12.0 $small_p
-    differencer::dev fast1_p    $pmos 31.05 12.0 $small_p
+    # RESET SEQUENCE, P ROW
+    set logic_p [list w 0.84 l 0.5 nf 1 {*}$ring]
+    differencer::dev release_p $pmos 23.33 12.0 [list {*}$logic_p viagl 100]
+    differencer::dev hold_p    $pmos 25.26 12.0 $logic_p
+    differencer::dev fast3_p   $pmos 27.19 12.0 $logic_p
+    differencer::dev fast2_p   $pmos 29.12 12.0 $logic_p
+    differencer::dev fast1_p   $pmos 31.05 12.0 $logic_p
 
-    differencer::track 11.05 {release_pa.sd0} 21.25
-    differencer::track 11.05 {release_pa.sd1 release_pb.sd0}
-    differencer::track 11.05 {release_pb.sd1} "" 25.0
-    differencer::track 11.05 {late_p.sd0} "" 26.9
+    differencer::track 11.05 {release_p.sd0} 21.25
+    differencer::track 11.05 {release_p.sd1} "" 25.0
+    differencer::track 11.05 {hold_p.sd0} "" 26.9
     differencer::track 11.05 {fast2_p.sd1} 28.9
     differencer::track 11.65 {fast3_p.sd1} 23.7
     differencer::track 11.65 {fast1_p.sd1} 30.8
-    differencer::track 12.25 {release_pa.b late_p.sd1 fast3_p.sd0 fast2_p.sd0 fast1_p.sd0} 20.4
+    differencer::track 12.25 {release_p.b hold_p.sd1 fast3_p.sd0 fast2_p.sd0 fast1_p.sd0} 20.4
 
-    differencer::track 14.1 {release_pa.g} 21.95
-    differencer::track 14.1 {late_p.g} 25.0
+    differencer::track 14.1 {hold_p.g} 25.0
     differencer::track 14.1 {fast3_p.g} "" 28.9
     differencer::track 14.1 {fast1_p.g} "" 32.7
-    differencer::track 14.7 {release_pb.g} 23.7
+    differencer::track 14.7 {release_p.g} 23.7
     differencer::track 14.7 {fast2_p.g} "" 30.8
 
     # RESET ISLAND
     # xdummy and xreset_fg sit in a p-well on vref inside a deep n-well. The ring's n-well is
     # merged with the input pair's and the P row's wells, because nwell.7 wants any other n-well
     # 4.5 um away.
-    differencer::dev dummy    $nmos 19.69 18.9 [list w 0.42 l 0.5 nf 1 {*}$ring viagl 100]
+    differencer::dev dummy    $nmos 19.69 18.9 [list w 0.42 l 0.17 nf 1 {*}$ring viagl 100]
     differencer::dev reset_fg $nmos 22.12 18.9 [list w 0.84 l 0.15 nf 1 {*}$ring]
     box values [expr {$x0 + 18.35}] [expr {$y0 + 17.6}] [expr {$x0 + 25.0}] [expr {$y0 + 22.3}]
     # The kit's procedure reads the box size in internal units
@@ -197,9 +192,11 @@ proc draw_differencer {prefix x0 y0} {
     differencer::paint nwell 15.3 17.2 18.35 22.7
     differencer::paint nwell 18.3 13.9 25.4 17.3
 
-    # Island ring tap to the P row's body strap
-    differencer::paint metal1 21.285 13.6 21.515 17.745
+    # Island ring tap down to the P row's vdd track
+    differencer::paint metal1 21.285 12.25 21.515 17.745
     differencer::paint viali 21.315 17.485 21.485 17.655
+    differencer::paint metal1 21.27 12.09 21.53 12.41
+    differencer::paint via1 21.27 12.12 21.53 12.38
 
     # RESET AND SLEEP SWITCHES
     differencer::dev reset_diff $nmos 25.8  18.9 [list w 0.84 l 0.15 nf 1 {*}$ring]
@@ -226,11 +223,10 @@ proc draw_differencer {prefix x0 y0} {
     differencer::lane 19.55 0 19.95 {19.75}                            ;# vref
     differencer::lane 20.4 0 12.45 {7.55 12.25} 0.6                    ;# vdd
     differencer::lane 21.25 6.75 11.25 {6.95 11.05}                    ;# starve
-    differencer::lane 21.95 0 14.3 {9.85 14.1}                         ;# hold
     differencer::lane 23.7 7.35 22.15 {7.55 10.45 11.65 14.7 21.95}    ;# hold_fast
     differencer::lane 25.0 6.75 21.55 {6.95 9.85 11.05 14.1 21.35}     ;# release
     differencer::lane 25.9 0 6.55 {0.6 6.35} 0.6                       ;# vss
-    differencer::lane 26.9 6.75 22.15 {6.95 11.05 21.95}               ;# hold_late
+    differencer::lane 26.9 0 22.15 {6.95 11.05 21.95}                  ;# hold
     differencer::lane 28.3 15.1 18.15 {15.3 17.95}                     ;# diff
     differencer::lane 28.9 6.75 14.3 {6.95 9.85 11.05 14.1}            ;# fast2
     differencer::lane 30.8 6.75 14.9 {6.95 10.45 11.65 14.7}           ;# fast1
@@ -244,7 +240,7 @@ proc draw_differencer {prefix x0 y0} {
     differencer::access diff  18.7  0.0 19.0 1.0
     differencer::access vref  19.4  0.0 19.7 1.0
     differencer::access vdd   20.1  0.0 20.7 1.0
-    differencer::access hold  21.8  0.0 22.1 1.0
+    differencer::access hold  26.75 0.0 27.05 1.0
     differencer::access vss   25.6  0.0 26.2 1.0
     differencer::access sleep 31.35 0.0 31.65 1.0
     differencer::access holdb 32.55 0.0 32.85 1.0
