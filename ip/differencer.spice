@@ -38,7 +38,7 @@ xc2 fg diff sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 * leaks about 70 fA to the substrate at ff, 70 C. The switch is split at reset_mid, which is
 * clamped to vref while open, so that diff below vref never forward-biases the p-well next to fg.
 xreset_fg fg hold_fast reset_mid vref sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the dummy's width
-xdummy fg release fg vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half of xreset_fg in width, length trimmed on the extracted core for a mean pedestal near zero over mismatch samples
+xdummy fg release fg vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half of xreset_fg in width, length trimmed on the extracted core for a mean pedestal near zero over mismatch samples
 xreset_diff reset_mid hold diff vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xreset_fg
 xclamp reset_mid release vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only holds reset_mid
 

@@ -182,7 +182,7 @@ proc draw_differencer {prefix x0 y0} {
     # xdummy and xreset_fg sit in a p-well on vref inside a deep n-well. The ring's n-well is
     # merged with the input pair's and the P row's wells, because nwell.7 wants any other n-well
     # 4.5 um away.
-    differencer::dev dummy    $nmos 19.69 18.9 [list w 0.42 l 0.17 nf 1 {*}$ring viagl 100]
+    differencer::dev dummy    $nmos 19.69 18.9 [list w 0.42 l 0.18 nf 1 {*}$ring viagl 100]
     differencer::dev reset_fg $nmos 22.12 18.9 [list w 0.84 l 0.15 nf 1 {*}$ring]
     box values [expr {$x0 + 18.35}] [expr {$y0 + 17.6}] [expr {$x0 + 25.0}] [expr {$y0 + 22.3}]
     # The kit's procedure reads the box size in internal units
