@@ -373,7 +373,8 @@ After extraction, with every row re-run on the extracted netlist:
   settling of -6.0 (ss, 70 C) to 11.6 mV (ff, 0 C), 2.8 mV at tt (step bench, 1 nA, in the
   sign-off run named in the README). On the schematic, which lacks a2's plate parasitic, the same dummy gives a pedestal of
   -26.9 mV and 5.0 mV more of settling at tt, so the schematic is no longer the reference for this
-  figure.
+  figure. That trim balanced the first reset sequence; the sequence and the dummy
+  (now 0.42/0.18) have changed since (Reset sequence, below).
 
 signoff/chan_core.toml holds one row on chan_core alone, as its kind asks: a wake bench whose
 only devices are the extracted core's. chan_core takes its bias as voltages, which come from the
@@ -395,8 +396,96 @@ after the first reset. With the replica's wiring estimates left at a few fF, fun
 failed one window at tt and 10 pA (pr 4.4 mV below the replica's at the reset release). The
 extracted pd and pr couple to a1 (1.3 and 3.1 fF) and to vdd, and a1 swings 0.4 V at enable; the
 replica now carries the same couplings, rounded, which left 1.1 mV at the release and no failed
-window. The threshold spread over 30 samples is 1.05% on the extracted core against 0.51% on the
-schematic before the layout; we have not looked for the cause.
+window. The threshold spread over 30 samples was 1.05% on the first extracted core against 0.51%
+on the schematic before the layout. The cause was the reset sequence, and the spread is now
+0.46% (Reset sequence, below).
+
+Reset sequence
+--------------
+
+Every figure here is from the extracted core. The threshold figures are from ``signoff sim
+signoff/channel.toml threshold --corner C --samples 30`` (C = tt and ff_cold). The pedestal
+figures are from a pedestal bench that the project does not keep, run through ``signoff sim`` on
+the same fixture: 1 nA throughout, reset released at 10 us, and diff - vref read 30 us after the
+release, once settled (the differencer's time constant is about 2.4 us). That bench also gives
+the release step, diff after the release minus diff just before it, which leaves out the
+differencer amplifier's offset. The group runs below use the same deck directly in ngspice, on
+the extracted netlist, with every other device's mismatch switched off through the models' mult
+parameter.
+
+On the first drawn core, the pedestal spread much more than on the schematic. With 30 samples at
+tt, diff_start_mv had a sigma of 9.7 mV (mean 603.1 mV) and on_pct had a sigma of 1.05% (mean
+11.50%). At ff_cold they were 12.7 mV (mean 611.8 mV) and 1.75% (mean 15.39%), and one sample
+fired at 20.7%, above the 18.2% of log contrast that a +20% step gives.
+
+xreset_fg opened on hold_fast, three inverters after holdb. hold came from a single inverter on
+holdb in the hold block, and in a run at tt without mismatch it crossed half supply 0.12 ns
+before hold_fast. At that edge, hold's, holdb's and the starve node's kicks pulled diff
+down by 35 mV, fg by 18 mV, a2 by 14 mV, vref by 18 mV and vbp_diff by 17 mV. How much of that
+the switch trapped depended on picosecond skews between minimum inverters. With mismatch in one
+group of devices at a time (30 samples at tt), the release step spread by 7.5 mV from the hold
+logic, 2.6 mV from the fast chain, 2.4 mV from the switch and dummy, and 0.4 mV from the release
+logic, clamp and xreset_diff.
+
+We changed the sequence so that xreset_fg opens first and alone, and everything else moves only
+after fg is cut off:
+
+* hold_fast still falls first, three inverters after holdb. In runs without mismatch at the five
+  corners it falls 2.3 to 4.6 ns after rst crosses half supply, with a 90-10% edge of 110 to
+  210 ps.
+* The differencer now drives hold itself. release rises on the starved pull-up from hold_fast
+  alone, and an inverter on release gives hold, which falls 83 to 94 ns after rst. xreset_diff,
+  the clamp, the dummy and both comparators move then, so their kicks land on fg as a fixed
+  charge, not as a share set by a skew. Reset assertion is still immediate: at tt, hold_fast and
+  hold rise 1.9 and 3.2 ns after rst. In sleep, release's pull-down holds hold high with no bias.
+* The hold block keeps only sleep and holdb, with 0.84/0.3 nfets. The fast chain and the release
+  devices are 0.84/0.3 and 0.84/0.5, for matching. Run again one group at a time (30 samples at
+  tt), the release step now spreads by 0.98 mV from the switch and dummy, 0.15 mV from the release
+  logic, clamp and xreset_diff, 0.03 mV from the fast chain and nothing from the hold logic.
+
+The old balance counted on the hold kick that the switch used to trap. On a hand-edited copy of
+the first core's netlist with the new sequence and the dummy still 0.42/0.5, the pedestal read
+-31 mV at tt. The dummy's length now sets the balance on its own, and each 10 nm moves the release
+step by about -0.9 mV. Over the 30 tt samples on the drawn core, the mean release step was
++1.47, +0.57, -0.31 and -1.19 mV at 0.15, 0.16, 0.17 and 0.18 um. The mean pedestal (diff - vref)
+was +2.60, +1.70, +0.82 and -0.06 mV; it also carries the samples' amplifier offsets, which
+average +1.13 mV. We kept 0.18 um, where the mean pedestal over the samples is nearest zero.
+Without mismatch, the pedestal is then -1.32 mV at tt, -0.86 at ss_cold, -0.75 at ss_hot, -1.47
+at ff_cold and -1.34 mV at ff_hot, against +2.79, -2.52, -6.10, +11.58 and +4.89 mV for the first
+core on the same bench.
+
+With 30 samples, after the change (first core in brackets):
+
+* tt: on_pct sigma 0.46% (1.05%), mean 11.11% (11.50%). diff_start_mv sigma 3.96 mV (9.72), mean
+  599.9 mV (603.1). Release step sigma 1.03 mV (8.29), mean -1.19 mV (+2.78).
+* ff_cold: on_pct sigma 0.58% (1.75%), mean 13.69% (15.39%), highest 15.01% (20.73%).
+  diff_start_mv sigma 3.96 mV (12.75), mean 599.8 mV (611.8). Release step sigma 1.20 mV
+  (11.39), mean -1.27 mV (+11.47).
+* Every sample fired on the ramp. On the pedestal bench, no sample at either corner fired in the
+  32 us after the release (on and off stayed below 0.3 mV).
+
+Most of what is left of diff_start's spread is the differencer amplifier's offset, which diff
+carries through reset. Its sigma is 4.0 mV over these 30 samples, against 2.9 mV on the first
+core. That difference comes from the draw: the new netlist orders its instances differently, so
+the same seeds give the devices other numbers. With mismatch in the amplifier alone, the new
+netlist gives 4.01, 2.93 and 2.27 mV over seeds 1-30, 31-60 and 61-90, and 3.16 mV over all 90.
+The same threshold run with ``--schematic`` gives an on_pct sigma of 0.38% (mean 10.87%) and a
+diff_start_mv sigma of 2.77 mV, so the extracted core's 0.46% is now close to the schematic's.
+
+At 10 pA the function scenario sits on a knife edge. A 20% step moves diff by 1.7 (ff_cold) to
+2.0 (tt) thresholds, and the photoreceptor is slow enough that almost all of the change after an
+event arrives once the reset has ended. The remainder after one event is therefore close to what
+the next step of the other sign must overcome, and the outcome turns on the pedestal and a few
+millivolts. At tt with the dummy at 0.17 um, function_typical failed the last (-5%) window at 10 pA
+(``signoff sim signoff/channel.toml function --corner tt``). Two ON events in the +20% window let
+the -20% step fire its OFF event early, and the rest of that step left diff at +105.0 mV when the
+window ended. At 0.18 um the same window ends at +101.8 mV, 3.2 mV short of voff. The first core
+passed on the other branch, with one ON event that left diff at -102.0 mV, 3.0 mV short of von.
+At ff_cold and 10 pA, which is not a row (function_typical is at tt only), the new core gives no
+OFF event in the -20% window: diff rose from -78.5 mV to +100.6 mV, 4.4 mV short. The first core
+passed there because its +11.6 mV pedestal counted twice in its favour, once in the later ON
+event and once in the reset level, and it left diff at -53.2 mV before the step. Neither core has
+a robust margin in this scenario at 10 pA.
 
 Model
 -----
@@ -430,7 +519,8 @@ commit 970fcac unless another run is named, and comes from the extracted core.
 * The model's thresholds rise at 1 pA at the hot corners (ON 13.7% at ss_hot against 9.5% at
   10 pA in the threshold sweep), because the 0.5 pA of dark current at 70 C takes part of each
   step. At ff_cold ON and OFF differ most (15.3% and 10.8% at 1 nA), from the largest pedestal,
-  11.5 mV, which starts diff closer to voff.
+  11.5 mV, which starts diff closer to voff. That was the first reset sequence; the pedestal is now
+  within 1.5 mV of vref at every corner (Reset sequence).
 * The supply bench's first version named a measure and a node alike (bench_ua), and ngspice read
   the measure's scalar where the second measure asked for the node, giving a sleep share of 0.
   The node is now bench_ref.
