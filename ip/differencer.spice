@@ -43,10 +43,9 @@ xreset_diff reset_mid hold diff vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2
 xclamp reset_mid release vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only holds reset_mid
 
 * RESET SEQUENCE
-* holdb rises at reset release. xreset_fg opens first and alone, on hold_fast, three inverters on.
-* release then rises on a starved pull-up, and hold, which this block drives for the comparators,
-* falls tens of ns later. The dummy, xreset_diff and the comparators therefore move after fg is
-* cut off, so their kicks land on it as fixed charge instead of following the skew between edges.
+* xreset_fg opens first and alone, on hold_fast, three inverters after holdb. release then rises
+* on a starved pull-up and hold falls tens of ns later, so the dummy, xreset_diff and the
+* comparators move after fg is cut off, and their kicks land on it as fixed charge, not by skew.
 xfast1_p fast1 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 0.42 um2 for matching, long against off-state leakage
 xfast1_n fast1 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ four times the minimum area for matching, long against off-state leakage
 xfast2_p fast2 fast1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xfast1_p
