@@ -366,3 +366,21 @@ review of the drawn core and the model added rows 34 and 35 on two benches:
        most, no event) and local_range (no failed window) at every corner; schematic level
        control with the extracted core, runs named in the design notes (Level lines for a
        column).
+   * - 37
+     - The reset pedestal spread far more on the drawn core than on the schematic: diff at the
+       threshold ramp's start had a sigma of 9.7 mV at tt and 12.7 mV at ff_cold (30 samples),
+       and one ff_cold sample put its ON threshold at 20.7%, above the 18.2% of log contrast that
+       a +20% step gives. hold fell 0.12 ns before hold_fast, and at that edge hold, holdb and the
+       starve node kicked diff by 35 mV and fg by 18 mV, so the charge that xreset_fg trapped
+       followed skews between minimum inverters (hold logic 7.5 mV, fast chain 2.6 mV, switch and
+       dummy 2.4 mV). The ON-threshold sigma was 1.05% at tt and 1.75% at ff_cold.
+     - serious
+     - xreset_fg opens first and alone on hold_fast. The differencer drives hold from the starved
+       release node, 83 to 94 ns later, so xreset_diff, the dummy and both comparators move only
+       after fg is cut off. Hold and fast-chain devices are 0.84/0.3 and 0.84/0.5 for matching,
+       and the dummy is re-trimmed to 0.42/0.18 on the mean pedestal over 30 samples at tt.
+       Shielding fg, diff and a2 waits for the tile.
+     - threshold_sigma at tt and the project row threshold_sigma_ff_cold (30 samples each, extracted
+       core): 0.46% and 0.58% in the runs named in the design notes (Reset sequence), and in the
+       sign-off run named in the README. With mismatch in one group at a time, the release step
+       now spreads by 0.98 mV from the switch and dummy and under 0.2 mV from the rest.
