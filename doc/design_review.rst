@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed, against the specification
 Each finding below was worked as a concrete failing case; the plan was fixed and no limit was
 eased. A second review of the plan added one more case (row 11). In rows 1 to 27 the status
 column gives the state on the schematic, from the sign-off run at commit c3a1d98; rows 28 to 33
-give the extracted core's, from the run named in the README, and rows 34 and 35 name their own
+give the extracted core's, from the run named in the README, and rows 34 to 37 name their own
 runs.
 
 .. list-table::
