@@ -68,7 +68,11 @@ Cw_pr_rep pr_rep 0 9.4f
 Cw_pr_vdd_rep pr_rep vdd 8.4f
 Cw_pr_vldc1_rep pr_rep vldc1 3.5f
 Cw_pr_a1_rep pr_rep a1_rep 3.1f
-Cw_a1_rep a1_rep 0 5f
+Cw_a1_rep a1_rep 0 15f
+Cw_a1_vdd_rep a1_rep vdd 5.5f
+Cw_a1_a2_rep a1_rep a2_rep 6.7f
+Cw_a1_vldc1_rep a1_rep vldc1 4.3f
+Cw_a1_vldc2_rep a1_rep vldc2 3.6f
 Cw_a2_rep a2_rep 0 5f
 Cw_ctl1 y_lc1 0 5f
 Cw_ctl2 y_lc2 0 5f

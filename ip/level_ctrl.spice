@@ -22,9 +22,10 @@ XMps vpreset pc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4
 XMpd vpreset vpreset vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=7 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; seven driver fingers, about 0.08 V above the channel's Vsg
 
 * WIRE ESTIMATES
-* The replica stays schematic. Its photoreceptor nodes carry the pixel's wiring as extracted
-* (make layout), rounded, so that replica and pixel settle alike after power-up: pd to amp adds
-* to Cm, and pd and pr see a1's swing at enable. The preamp outputs carry estimates.
+* The replica stays schematic. Its photoreceptor nodes and a1 carry the pixel's wiring as
+* extracted (make layout), rounded, so that replica and pixel settle alike after power-up: pd to
+* amp adds to Cm, and pd and pr see a1's swing at enable, which follows a1's own load. a2 carries
+* an estimate.
 Cw_pd_rep pd_rep vss 5.5f
 Cw_pd_amp_rep pd_rep amp_rep 4.6f
 Cw_pd_vdd_rep pd_rep vdd 1f
@@ -36,7 +37,11 @@ Cw_pr_rep pr_rep vss 9.4f
 Cw_pr_vdd_rep pr_rep vdd 8.4f
 Cw_pr_vldc1_rep pr_rep vldc1 3.5f
 Cw_pr_a1_rep pr_rep a1_rep 3.1f
-Cw_a1_rep a1_rep vss 5f
+Cw_a1_rep a1_rep vss 15f
+Cw_a1_vdd_rep a1_rep vdd 5.5f
+Cw_a1_a2_rep a1_rep a2_rep 6.7f
+Cw_a1_vldc1_rep a1_rep vldc1 4.3f
+Cw_a1_vldc2_rep a1_rep vldc2 3.6f
 Cw_a2_rep a2_rep vss 5f
 Cw_ctl1 ctl1 vss 5f
 Cw_ctl2 ctl2 vss 5f
