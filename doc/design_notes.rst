@@ -289,10 +289,23 @@ replica, 0.3 uA a line) and a column (64 pixels and the replica, up to about 20 
   channel's current density, fed from a copy of ib_pr so that it stays on through sleep. At
   power-up the gate comes up with vpreset, within about 0.1 V of its operating point, and the
   same four runs gave no failed window. The diode's 1/gm (about 40 kOhm) puts a zero in the
-  gate's impedance near 1 MHz, above the crossover, which added 10 to 15 deg of phase margin.
+  gate's impedance near 1 MHz, above the crossover, which added 10 to 15 deg of phase margin; the smaller OTA input below added about 20 deg more.
   With an ideal preset in the same deck at tt, diff still settled 70 mV below vref over the first
   80 us after release at k = 1/4, as on the landed design (the pixel's photoreceptor settles on
   its own time constant after power-up), so that case keeps about 35 mV to the ON threshold.
+* With both changes and the new reset sequence together, function_typical failed its wake
+  interval at tt and 10 pA (full ``signoff run`` at commit 0b21729): the pixel's ON event came
+  322 us after reset release, just before the first step. At enable the driver, whose gate is
+  already near its operating point, charges the unloaded line to about 1.65 V before the
+  photoreceptors' followers are biased, and a1 follows it up. The pixel's a1 (about 40 fF of
+  extracted wiring) and the replica's (5 fF, but the OTA's 20/4 input) rose at different rates,
+  so their kicks into pd and pr differed, and the pixel's pr sat 3.2 mV below the replica's at
+  reset release, converging over about 300 us at 10 pA. The replica's a1 now carries the pixel's
+  extracted a1 wiring (to vss, vdd, a2, vldc1 and vldc2), and the OTA's input pair shrank to
+  2/1 so that its gate adds little. In a run of the same deck at tt, diff then stayed 5.7 mV
+  above von until the first step, and ``signoff sim signoff/channel.toml function --corner tt``
+  met function_typical at all three backgrounds. The 10 pA case keeps only a few millivolts,
+  as the reset-sequence notes also find for its later windows.
 * ngspice does not carry an instance's ``m`` into the kit's device subcircuits: a preamp
   instance with m = 16 drew one preamp's current. The column's stand-in
   (benches/stand_in.inc) therefore repeats the preamp's fingers with the count on each device.
@@ -302,7 +315,7 @@ The column_loops bench puts the live pixel at the far end of straps of 68 Ohm an
 photoreceptor and preamp groups of 63 pixels in all, lit at kcol times the replica. Figures from
 ``signoff sim signoff/channel.toml loops`` and ``column_loops`` at the five corners, on the
 blocks' schematics with the drawn core's node capacitances (rows level1/level2_phase_margin and
-column_level1/column_level2_phase_margin, all backgrounds):
+column_level1/column_level2_phase_margin, all backgrounds), at commit e431bfa:
 
 .. list-table::
    :header-rows: 1
@@ -311,17 +324,17 @@ column_level1/column_level2_phase_margin, all backgrounds):
      - One pixel (loops)
      - 64 pixels (column_loops, kcol = 1)
    * - Crossover, A1 loop
-     - 303 to 374 kHz
-     - 249 to 335 kHz
+     - 286 to 368 kHz
+     - 229 to 323 kHz
    * - Crossover, A2 loop
-     - 303 to 374 kHz
-     - 218 to 309 kHz
+     - 293 to 377 kHz
+     - 209 to 291 kHz
    * - Phase margin, A1 loop
-     - 65.6 deg (ff_hot) to 75.1 deg
-     - 71.0 deg (ff_hot) to 81.8 deg
+     - 89.7 deg (ff_hot) to 94.2 deg
+     - 94.8 deg (ff_hot) to 99.5 deg
    * - Phase margin, A2 loop
-     - 72.0 deg (ff_hot) to 80.1 deg
-     - 76.2 deg (ff_hot) to 84.1 deg
+     - 93.5 deg (ff_hot) to 97.4 deg
+     - 93.2 deg (ff_hot) to 97.7 deg
    * - Compensation
      - 4.6 pF from each driver gate to vpreset
      - the same
@@ -333,7 +346,7 @@ column_level1/column_level2_phase_margin, all backgrounds):
      - 0.79 (ff_hot) to 0.97 V (ss_cold), printed by column_loops
 
 With the stand-in at 1/2 and 2 times the replica (column_loops at 1 nA, ``--at kcol=0.5,2``, five
-corners), the stand-in's current on each strap and the live pixel's level error (k = 1, far end):
+corners, commit e431bfa), the stand-in's current on each strap and the live pixel's level error (k = 1, far end):
 
 .. list-table::
    :header-rows: 1
@@ -345,19 +358,19 @@ corners), the stand-in's current on each strap and the live pixel's level error 
      - a2 from vodc2
      - replica error
    * - 1/2
-     - 12.1 to 14.4 uA
-     - 3.8 to 4.5 uA
-     - -3.1 to -4.1 mV
-     - -1.3 to +0.6 mV
-     - -1.2 to -3.0 mV
+     - 11.7 to 14.0 uA
+     - 3.8 to 4.3 uA
+     - -5.1 to -7.2 mV
+     - -0.8 to -3.9 mV
+     - -2.6 to -6.1 mV
    * - 2
-     - 5.2 to 5.6 uA
-     - 15.7 to 20.9 uA
-     - -1.9 to -3.1 mV
-     - -3.0 to -4.0 mV
-     - -1.4 to -3.2 mV
+     - 5.1 to 5.4 uA
+     - 15.1 to 20.3 uA
+     - -3.4 to -5.8 mV
+     - -5.2 to -7.0 mV
+     - -2.9 to -6.4 mV
 
-The strap's drop to the far pixel is 0.61 mV at most. A dark column loads vldc1 and a bright one
+The strap's drop to the far pixel is 0.59 mV at most. A dark column loads vldc1 and a bright one
 vldc2, because a pixel's a1 moves against its light and sets A2's input.
 
 With the line drivers the wake bench settles in 2.49 (ff_cold) to 3.51 us (ss_hot) with no event
