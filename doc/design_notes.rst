@@ -121,6 +121,10 @@ hot corners. At 1 nA about half of the noise power lies between the photorecepto
 50 kHz would help. The replica's own noise can only be cut by a slower replica, which the
 20 us wake does not allow with a continuous level loop.
 
+With the line drivers, whose OTAs run at 0.5 uA and cross over at 0.29 to 0.38 MHz, and the new
+reset sequence, the row reads 2.53 at ff_hot and 4.37 at tt, 1 nA (``bash .ci/run`` on a clean
+clone at commit e431bfa), against 2.61 and 4.32 before. It stays open.
+
 6. After the change for pixels away from the background (below) the noise bench gives the
    replica's photocurrent its shot noise as well, through a second weak-inversion device on pd_rep.
    On the first cut this alone took the margin at tt and 1 nA from 5.30 to 4.98 sigma and at
