@@ -33,7 +33,8 @@ disturb them.
                               vldc1     vldc2            reset switch)
                                 ▲         ▲
     pd_rep ► PHOTORECEPTOR ─► A1 rep ─► A2 rep         LEVEL CONTROL: each replica output is held
-                                └─OTA1    └─OTA2        at its set point by an OTA on its line
+                                └─OTA1    └─OTA2        at its set point by an OTA that drives the
+                                  ─►DRV1    ─►DRV2      gate of a PMOS line driver on its line
 
 Ports
 -----
@@ -204,8 +205,14 @@ Using the channel
 
 * Allow about five photoreceptor time constants of the darkest pixel (Cm n UT / iph with
   Cm = 72 fF, about 50 us at 0.25 nA) between power-up and the first reset release.
-* The reset pedestal is trimmed by the dummy switch's length on the extracted core. A change to
-  the capacitor array, the hold wiring or ``a2``'s wiring moves it.
+* The reset switch on ``fg`` opens alone, and the comparators and the dummy follow tens of ns
+  later. The pedestal is trimmed by the dummy switch's length on the mean over mismatch samples
+  of the extracted core. A change to the capacitor array, the hold wiring or ``a2``'s wiring
+  moves it.
 * The replica stays schematic in this release and carries the pixel's extracted photoreceptor
-  wiring. A replica drawn elsewhere should be drawn like the pixel's photoreceptor.
-* The level control serves this one channel. An array needs a line driver after each OTA.
+  and ``a1`` wiring. A replica drawn elsewhere should be drawn like the pixel's photoreceptor and
+  A1.
+* Each level line has a PMOS driver whose gate keeps its voltage through sleep, so one level
+  control serves the channel or a column of 64 pixels; the column's level loops keep 93 deg of
+  phase margin or more (column_loops, blocks with a stand-in for 63 pixels). The drivers' gate
+  preset draws 1.5 uA through sleep.

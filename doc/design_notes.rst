@@ -388,9 +388,9 @@ Whole-scene changes
 
 The global bench (``make global``) steps pixel and replica together by +20% and back, 2 ms each,
 at 10 pA and 1 nA. At all five corners no event came in either window, and diff moved at most
-2.15 mV from vref (``make datasheet-runs`` at commit f2f662a with the line drivers and the new
-reset sequence, extracted core; 2.7 mV before both). The level loops cross unity gain at 0.30 to
-0.37 MHz (loops bench, k = 1), so they take up a change of the whole scene within microseconds,
+2.20 mV from vref (``make datasheet-runs`` at commit e431bfa with the line drivers and the new
+reset sequence, extracted core; 2.7 mV before both). The level loops cross unity gain at 0.29 to
+0.38 MHz (loops bench, k = 1), so they take up a change of the whole scene within microseconds,
 and the channel reports only light that changes against the replica's.
 
 Bench repairs

@@ -31,7 +31,7 @@ driver's gate keeps its voltage through sleep.
 
 Figures from ngspice, worst case over the five corners of the specification (tt, ss and ff at
 0 C and 70 C), from `signoff run` on signoff/channel.toml, signoff/crossed.toml and
-signoff/chan_core.toml in `bash .ci/run` on a clean clone at commit 970fcac. chan_core is
+signoff/chan_core.toml in `bash .ci/run` on a clean clone at commit e431bfa. chan_core is
 drawn (layout/, `make layout`) and every bench that holds it simulates its extracted netlist
 (capacitance only, from Magic); the level control, bias generator and bench fixture stay
 schematic, which is why signoff's own table says "met on the schematic" for these rows. The loop
@@ -40,42 +40,52 @@ the extracted core's node capacitances (benches/blocks.inc); the From column say
 
 | Row | Limit | Worst | At | From |
 |---|---|---|---|---|
-| step_latency (20% step gives its event) | at most 2000 us | 317.7 us | ff_cold, 10 pA, 1.2 | extracted core |
+| step_latency (20% step gives its event) | at most 2000 us | 307.6 us | ss_cold, 10 pA, 1.2 | extracted core |
 | step_polarity (events of the other polarity) | 0 | 0 | every corner and background | extracted core |
 | step_small (events after a 5% step) | 0 | 0 | every corner and background | extracted core |
-| gain (pr to diff) | 27 to 33 dB | 29.51 to 31.68 dB | ff_cold, 10 pA / ff_hot, 10 nA | extracted core |
-| level_a1 (A1 output from its set point) | at most 30 mV | 4.72 mV | ff_hot | extracted core |
-| level_a2 (A2 output from its set point) | at most 30 mV | 4.23 mV | ff_hot | extracted core |
-| wake_settle (enable to A1, A2 within 30 mV, 1 nA) | at most 20 us | 4.31 us | ss_hot | extracted core |
+| gain (pr to diff) | 27 to 33 dB | 29.76 to 31.89 dB | ff_cold, 10 pA / ff_hot, 10 nA | extracted core |
+| level_a1 (A1 output from its set point) | at most 30 mV | 2.97 mV | ff_cold | extracted core |
+| level_a2 (A2 output from its set point) | at most 30 mV | 2.97 mV | ff_cold | extracted core |
+| wake_settle (enable to A1, A2 within 30 mV, 1 nA) | at most 20 us | 3.13 us | ss_hot | extracted core |
 | wake_quiet (events after reset release) | 0 | 0 | every corner | extracted core |
-| wake_settle_fast (stretch) | at most 5 us | 4.31 us | ss_hot | extracted core |
-| threshold_sigma (ON threshold, 30 samples) | at most 3% | 1.05% | tt | extracted core |
-| supply_current (awake at 1 nA, bench currents included) | at most 25 uA | 12.7 uA | tt | extracted core |
-| photoreceptor_phase_margin | at least 45 deg | 67.6 deg | ff_cold, 10 nA | blocks |
-| level1_phase_margin | at least 45 deg | 60.2 deg | ff_cold, 10 pA | blocks |
-| level2_phase_margin | at least 45 deg | 60.0 deg | ff_cold, 10 pA | blocks |
-| differencer_phase_margin | at least 45 deg | 96.9 deg | ff_cold, 10 nA | blocks |
+| wake_settle_fast (stretch) | at most 5 us | 3.13 us | ss_hot | extracted core |
+| threshold_sigma (ON threshold, 30 samples) | at most 3% | 0.45% | tt | extracted core |
+| supply_current (awake at 1 nA, bench currents included) | at most 25 uA | 5.92 uA | tt | extracted core |
+| photoreceptor_phase_margin | at least 45 deg | 68.0 deg | ff_cold, 10 nA | blocks |
+| level1_phase_margin | at least 45 deg | 89.7 deg | ff_hot, 10 nA | blocks |
+| level2_phase_margin | at least 45 deg | 93.5 deg | ff_hot, 10 nA | blocks |
+| differencer_phase_margin | at least 45 deg | 97.1 deg | ff_cold, 10 pA | blocks |
 | function_typical (failed windows, 3 backgrounds) | 0 | 0 | tt | extracted core |
 | function_corners (failed windows, 1 nA) | 0 | 0 | every corner | extracted core |
-| model_gain (model against transistors) | at most 1.5 dB | 0.17 dB | tt | model against extracted core |
+| model_gain (model against transistors) | at most 1.5 dB | 0.15 dB | ff_hot | model against extracted core |
+| column_level1_phase_margin (64 pixels on the line) | at least 45 deg | 94.8 deg | ff_hot, 10 pA | blocks and stand-in |
+| column_level2_phase_margin (64 pixels on the line) | at least 45 deg | 93.2 deg | ff_hot, 10 pA | blocks and stand-in |
 | local_range (project row: pixel at 1/4 and 4 times the replica, 1 nA) | 0 failed windows | 0 | every corner | extracted core |
 | function_mismatch (project row: 10 mismatch samples, 1 nA) | 0 failed windows | 0 | tt | extracted core |
-| local_level1_phase_margin (project row: k = 1/4 and 4) | at least 45 deg | 51.9 deg | ff_cold, k = 4 | blocks |
-| local_level2_phase_margin (project row: k = 1/4 and 4) | at least 45 deg | 48.4 deg | ff_hot, k = 1/4 | blocks |
-| noise_margin (project row: 5% step to threshold, in rms noise) | at least 5 | **2.61, unmet** | ff_hot, 1 nA | blocks |
-| model_chain_gain (project row: the model's own gain, pr to diff) | 27 to 33 dB | 29.35 to 31.56 dB | ff_cold, 10 pA / ff_hot, 10 nA | model |
-| gain_crossed (fs at 1.62 V, 0 C and 70 C, 10 pA) | 27 to 33 dB | 27.61 dB | fs_cold_lv | extracted core |
-| step rows at the same crossings, 10 pA | as the step rows | 490.3 us, 0, 0 | fs_cold_lv | extracted core |
-| wake_settle of chan_core alone (signoff/chan_core.toml) | at most 20 us | 3.18 us | ss_hot | extracted core |
+| threshold_sigma_ff_cold (project row: as threshold_sigma at ff_cold) | at most 3% | 0.57% | ff_cold | extracted core |
+| threshold_stray_events (project row: events off the threshold ramp, 30 samples) | 0 | 0 | tt and ff_cold | extracted core |
+| local_level1_phase_margin (project row: k = 1/4 and 4) | at least 45 deg | 90.9 deg | ff_hot, k = 1/4 | blocks |
+| local_level2_phase_margin (project row: k = 1/4 and 4) | at least 45 deg | 90.5 deg | ff_hot, k = 4 | blocks |
+| noise_margin (project row: 5% step to threshold, in rms noise) | at least 5 | **2.53, unmet** | ff_hot, 1 nA | blocks |
+| model_chain_gain (project row: the model's own gain, pr to diff) | 27 to 33 dB | 29.72 to 31.95 dB | ff_cold / ff_hot | model |
+| gain_crossed (fs at 1.62 V, 0 C and 70 C, 10 pA) | 27 to 33 dB | 27.87 dB | fs_cold_lv | extracted core |
+| step rows at the same crossings, 10 pA | as the step rows | 429.0 us, 0, 0 | fs_cold_lv | extracted core |
+| wake_settle of chan_core alone (signoff/chan_core.toml) | at most 20 us | 3.19 us | ss_hot | extracted core |
 
-Every row of the specification is met. The project's own noise row is unmet at the hot corners
-and stands in `signoff/pending`, so signoff/channel.toml ends in SIGNOFF OPEN;
-signoff/chan_core.toml (DRC in KLayout's deck and Magic's full rules, LVS, extraction, the wake
-row on chan_core alone and the layout fault) and signoff/crossed.toml end in SIGNOFF PASS. Only a
-last line of SIGNOFF PASS is signed off. The planted faults are caught: C2 of two units (drawn in
-the layout and the schematic) by the gain row and by the model's own gain (23.1 to 25.3 dB), swapped
-level OTA inputs by level_a1, and an open C1 unit in the layout by LVS. A whole run took 14.5 to 17.5
-minutes on 8 cores in three clean-clone runs.
+The column's other rows (column_function_typical and column_function_corners, logic_bench,
+logic_reset and the flow's slack and violation rows) are not built yet and stand in
+`signoff/pending`, with the column's blocks and its planted logic fault.
+
+Every row of the channel's specification is met. The project's own noise row is unmet at the hot
+corners and stands in `signoff/pending` with the column's rows, so signoff/channel.toml ends in
+SIGNOFF OPEN; signoff/chan_core.toml (DRC in KLayout's deck and Magic's full rules, LVS,
+extraction, the wake row on chan_core alone and the layout fault) and signoff/crossed.toml end in
+SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off. The planted faults are caught: C2 of
+two units (drawn in the layout and the schematic) by the gain row and by the model's own gain,
+swapped level OTA inputs by level_a1, and an open C1 unit in the layout by LVS. The whole run
+took 36.5 minutes on 8 cores (225 CPU-minutes), over the 30-minute aim; the ff_cold threshold
+row's 30 samples added about 5 minutes, and the last 5 minutes shared the machine with the
+datasheet's runs.
 
 The datasheet, doc/datasheet.rst, gives every figure as minimum, typical and maximum over the
 corners with its conditions and source: latency, gain, levels, wake, thresholds, supply current
@@ -109,19 +119,28 @@ edge. doc/design_notes.rst gives the matching and each DRC, LVS and extraction f
 - The channel reports light that changes against the replica's. When pixel and replica see the
   same +-20% step (the whole scene changes), the level loops take it up within microseconds, and
   no event comes out: `make global` on the extracted core gave none at any of the five corners at
-  10 pA or 1 nA, with diff within 11.8 mV of vref (ff_cold, most of it the reset pedestal).
+  10 pA or 1 nA, with diff within 2.2 mV of vref (ff_hot, `make datasheet-runs` at commit e431bfa).
 - A pixel at 1/4 to 4 times the replica's light is covered by the local_range row. In runs on the
   schematic before the layout, 10 times also passed, while at 1/10 the function scenario failed
   at every corner because of the power-up, and a wake after sleep fired at ss_hot only
   (doc/design_notes.rst).
-- The replica stays schematic and carries the pixel's photoreceptor wiring as extracted, so that
-  the two settle alike after power-up (ip/level_ctrl.spice). A replica drawn elsewhere should be
-  drawn like the pixel's photoreceptor, or its wiring matched to the pixel's again.
-- The reset pedestal is trimmed by xdummy's length on the extracted core, where C1's bottom plate
-  loads a2. It reads -6 to +12 mV over the corners with this layout; a change to the array, the
-  hold routing or a2's wiring moves it and calls for a new trim.
+- The replica stays schematic and carries the pixel's photoreceptor and a1 wiring as extracted,
+  so that the two settle alike after power-up (ip/level_ctrl.spice). A replica drawn elsewhere
+  should be drawn like the pixel's photoreceptor and A1, or its wiring matched to the pixel's
+  again. At 10 pA the function scenario keeps only a few millivolts in its wake interval and last
+  windows (doc/design_notes.rst, Level lines for a column and Reset sequence).
+- The reset switch on fg opens alone, and hold, the dummy and the comparators follow 83 to 94 ns
+  later, so the trapped charge no longer follows skews between inverters. The pedestal is trimmed
+  by xdummy's length on the mean over 30 mismatch samples of the extracted core. Without mismatch
+  it reads -1.47 to -0.75 mV over the corners with this layout; a change to the array, the hold
+  routing or a2's wiring moves it and calls for a new trim.
+- One level control drives a column of 64 pixels as well as the channel: each vldc line has a
+  PMOS driver whose gate holds its voltage through sleep, and the column_loops rows hold the
+  loops with 64 pixels on the lines. The lines carry 5 to 20 uA with the rest of the column at
+  1/2 to 2 times the replica (column_loops, schematic level control).
 - The photoreceptors are not cut by en, so the channel draws their bias in sleep (two loop
-  amplifiers of 0.1 uA each and the ib_pr reference). After power-up, allow about five
+  amplifiers of 0.1 uA each and the ib_pr reference), and so does the line drivers' gate preset
+  (1.5 uA for the level control). After power-up, allow about five
   photoreceptor time constants of the darkest pixel, Cm n UT / iph with Cm = 72 fF (about 50 us at
   0.25 nA), before the first reset release.
 
