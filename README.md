@@ -106,7 +106,7 @@ transistors' threshold is measured at 1 nA and tt only.
 
 ![chan_core layout](doc/chan_core_layout.png)
 
-chan_core is 90.6 x 67.5 um, 6,121 um2 (chan_core.area_um2), with 707 fF of extracted wiring
+chan_core is 90.6 x 67.5 um, 6,121 um2 (chan_core.area_um2), with 696 fF of extracted wiring
 capacitance (chan_core.wiring_fF), from the run named above. That is about four times the
 1,600 um2 the core was meant to fit; the two comparators take 1,460 um2 and the differencer
 775 um2, and the channels between blocks most of the rest. From the bottom: the hold logic and
