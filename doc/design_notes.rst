@@ -277,8 +277,8 @@ replica, 0.3 uA a line) and a column (64 pixels and the replica, up to about 20 
   100 uS) a dominant pole there would need some 270 pF for a 100 kHz crossover, and a pole on the
   replica outputs cannot dominate a gate of several megohms. The OTA no longer sources the line
   current, so nothing asks for a large tail: it runs at one 0.5 uA unit with a 1:1 pair (about
-  7 uS), and the two 4.6 pF MIM capacitors moved from a1_rep and a2_rep to the driver gates (to
-  vdd, so that the held Vsg follows the supply). The crossover is then set by the OTA's
+  7 uS), and the two 4.6 pF MIM capacitors moved from a1_rep and a2_rep to the driver gates (first
+  returned to vdd, now to vpreset as below). The crossover is then set by the OTA's
   transconductance against 4.6 pF. The loop's gain from gate to replica output is about the same
   at one pixel and at 64, because the driver's gm and the line's conductance both follow the line
   current.

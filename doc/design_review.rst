@@ -384,3 +384,61 @@ review of the drawn core and the model added rows 34 and 35 on two benches:
        core): 0.46% and 0.58% in the runs named in the design notes (Reset sequence), and in the
        sign-off run named in the README. With mismatch in one group at a time, the release step
        now spreads by 0.98 mV from the switch and dummy and under 0.2 mV from the rest.
+
+Review of the level-control change
+----------------------------------
+
+The line drivers, the smaller OTA, the gate preset and the replica's a1 wiring were reviewed
+after they were built, by one reviewer who had no part in them and got the specification, the
+plan and the change. It worked headroom, the OTA's output range, offset, wake, power-up, supply
+steps, column transients and slew by hand from the netlists and the runs' logs; no circuit was
+simulated. It found no blocker or serious fault: the driver keeps about 0.27 V at ss_cold with
+40 uA, the gate needs 0.54 V at the low end against an OTA floor near 0.40 V, and the pair's
+offset (about 6.4 mV sigma from the kit's coefficients, against 3.0 mV for the 20/4 pair) is the
+same for every pixel of a column. The faults below are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 38
+     - The plan's column paragraph says only the pixels hold the line at signal frequencies, so a
+       change of the whole column gives no event and the column reports contrast against its own
+       mean. The built loop holds vldc to the replica well above event frequencies (loop gain
+       about 25 at 10 kHz): moving the stand-in from 1/2 to 2 times the replica moves the live
+       pixel's a1 by 1.5 mV (column_loops, tt, 1 nA), where the plan's model gives 56 to 85 mV.
+       A change that the column sees and the replica does not fires every pixel.
+     - minor now, serious if the column's model follows the plan
+     - The column reports contrast against the replica's light. The column's model and
+       datasheet are to be built with the loop closed, not as a gain against the fraction f.
+     - Open; the column in the model is not built yet (pending, column_model).
+   * - 39
+     - column_loops' stand-in drives the gates of 63 pixels from one follower (about 3 uS), so at
+       300 kHz its pr follows about 20% of the line where 63 followers would follow about 2%,
+       and the deck's comment names a2 wiring that it does not add. Estimated effect on the
+       phase margin: a few degrees against 93 deg or more.
+     - minor
+     - A follower and sink 63 times as wide for the stand-in, and the a2 wiring, or a corrected
+       comment.
+     - Open (pending, review_stand_in).
+   * - 40
+     - The gate capacitor is one 48 x 48 um MIM, beyond the kit generator's 30 um limit, so the
+       level control cannot be drawn as netlisted.
+     - minor (the level control is schematic)
+     - A 2 x 2 array of 24 x 24 um units, 4.61 pF in the same model.
+     - Open (pending, review_gate_capacitor).
+   * - 41
+     - Risk, not shown: in sleep the OTA has no tail and its output floats, and the held gate
+       leaks through the transmission gate. Bounded at 0.02 to 2 pA (0.004 to 0.4 mV/ms); a
+       sleep of seconds could move the gate by hundreds of mV, and an OTA output at the low
+       rail would pull the gate toward full driver turn-on.
+     - to be checked
+     - In sleep, tie the OTA output to vpreset through a small switch, so both devices of the
+       transmission gate are off with about 0.1 V across them. Check with an operating point in
+       sleep at ff_hot with mismatch seeds.
+     - Open (pending, review_gate_leakage). The wake bench sleeps 400 us only.
