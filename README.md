@@ -82,10 +82,10 @@ SIGNOFF OPEN; signoff/chan_core.toml (DRC in KLayout's deck and Magic's full rul
 extraction, the wake row on chan_core alone and the layout fault) and signoff/crossed.toml end in
 SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off. The planted faults are caught: C2 of
 two units (drawn in the layout and the schematic) by the gain row and by the model's own gain,
-swapped level OTA inputs by level_a1, and an open C1 unit in the layout by LVS. The whole run
-took 36.5 minutes on 8 cores (225 CPU-minutes), over the 30-minute aim; the ff_cold threshold
-row's 30 samples added about 5 minutes, and the last 5 minutes shared the machine with the
-datasheet's runs.
+swapped level OTA inputs by level_a1, and an open C1 unit in the layout by LVS. A whole
+`bash .ci/run` took 32.6 minutes on 8 cores (219 CPU-minutes) on a clean clone at commit 3922c3d,
+which differs from e431bfa in documents only, over the 30-minute aim; the ff_cold threshold row's
+30 samples add about 5 minutes.
 
 The datasheet, doc/datasheet.rst, gives every figure as minimum, typical and maximum over the
 corners with its conditions and source: latency, gain, levels, wake, thresholds, supply current
