@@ -377,11 +377,11 @@ corners, commit e431bfa), the stand-in's current on each strap and the live pixe
 The strap's drop to the far pixel is 0.59 mV at most. A dark column loads vldc1 and a bright one
 vldc2, because a pixel's a1 moves against its light and sets A2's input.
 
-With the line drivers the wake bench settles in 2.49 (ff_cold) to 3.51 us (ss_hot) with no event
-(wake at the five corners), against 4.31 us before, and the supply bench reads 4.28 uA at tt
-against 12.7 uA, most of the difference being the two OTAs' tails (4.5 uA each before). The level
-rows read 1.50 mV at most (level, five corners) and the gain row 29.75 to 31.89 dB (gain, five
-corners), from a full run before the preset was added; the preset changes no operating point.
+With the line drivers, the gate preset and the smaller OTA input, the clean-clone ``bash .ci/run``
+at commit e431bfa gives a wake of 2.31 (ff_cold) to 3.13 us (ss_hot) with no event, against
+4.31 us before, and a supply current of 5.92 uA at tt against 12.7 uA, most of the difference
+being the two OTAs' tails (4.5 uA each before) less the preset's 1.5 uA. The level rows read
+2.97 mV at most and the gain row 29.76 to 31.89 dB in the same run.
 
 Whole-scene changes
 -------------------
