@@ -2,10 +2,11 @@ step: one pixel photocurrent step from the settled state, 2 ms window
 .param iph={iph} ratio={ratio}
 
 * TIMING
-* The first 2 ms after reset release carry no step, for the drift of diff and for the pedestal,
-* which score.py reads 20 us after release once diff has settled.
+* The first 0.3 ms after reset release carry no step, for the drift of diff and for the pedestal,
+* which score.py reads 20 us after release once diff has settled. The channel starts from its
+* operating point with en high, so only diff has to settle before the step.
 * A second reset then starts the step window from a fresh reset, as after an event.
-.param t_rel=10u t_drift_end=2.012m t_reset=2.02m t_step=2.05m t_end=4.05m
+.param t_rel=10u t_drift_end=312u t_reset=320u t_step=350u t_end=2.35m
 
 Vdd vdd 0 {vdd}
 Vstim stim 0 pwl(0 {iph} {t_step} {iph} {t_step+1u} {iph*ratio})
