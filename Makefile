@@ -2,7 +2,7 @@ CONFIG := signoff/channel.toml
 CORNER ?= tt
 BENCHES := step gain level wake threshold supply loops column_loops function local_range noise
 
-.PHONY: test pytest signoff pending op-table global layout layout-png model threshold-sweep datasheet-runs datasheet $(BENCHES)
+.PHONY: test pytest signoff pending op-table global layout layout-png model threshold-sweep datasheet-runs datasheet logic logic-reset cosim $(BENCHES)
 
 test: pytest pending layout model signoff
 
@@ -73,3 +73,26 @@ datasheet:
 
 op-table: $(LAYOUT) $(MODEL)
 	python3 tools/op_table.py --config $(CONFIG) --output doc/operating_point.rst
+
+# COLUMN CONTROLLER
+RTL := $(wildcard rtl/*.sv)
+COSIM := iverilog -g2012 -Wno-timescale -s column_cosim
+
+# the logic bench and the reset test; no corner bears on either
+logic:
+	signoff sim $(CONFIG) logic
+
+logic-reset:
+	signoff sim $(CONFIG) logic_reset
+
+# the controller for the column's d_cosim bench, with a 1000-clock power-up count for the
+# scenario and with the product's count for the dark start
+cosim: build/logic/column_cosim.vvp build/logic/column_cosim_dark.vvp
+
+build/logic/column_cosim.vvp: benches/column_cosim.sv $(RTL)
+	mkdir -p build/logic
+	$(COSIM) -DPOWERUP_CYCLES=1000 -o $@ $^
+
+build/logic/column_cosim_dark.vvp: benches/column_cosim.sv $(RTL)
+	mkdir -p build/logic
+	$(COSIM) -o $@ $^

@@ -38,16 +38,21 @@ module column_ctrl_reset_tb;
   endtask
 
   initial begin
-    if (!$value$plusargs("en=%d", en) || !$value$plusargs("ready=%d", ev_ready)) begin
+    int en_level, ready_level;
+    if (!$value$plusargs("en=%d", en_level) || !$value$plusargs("ready=%d", ready_level)) begin
       $display("give +en= and +ready=");
       $finish;
     end
+
+    // every input leaves x together at 1 ns, so the asynchronous controls see their edges
+    #1;
+    rst_n = 1'b0;
+    en = en_level[0];
+    ev_ready = ready_level[0];
     req_n = '1;
     con_n = 1'b1;
     coff_n = 1'b1;
     any_n = 1'b1;
-    rst_n = 1'bx;
-    #1 rst_n = 1'b0;
     #20 count_unknowns("before the first clock edge");
     repeat (5) @(posedge clk);
     #1 count_unknowns("five clocks into reset");
