@@ -714,3 +714,186 @@ commit 970fcac unless another run is named, and comes from the extracted core.
 * The supply bench's first version named a measure and a node alike (bench_ua), and ngspice read
   the measure's scalar where the second measure asked for the node, giving a sleep share of 0.
   The node is now bench_ref.
+
+Column controller
+-----------------
+
+The controller (rtl/column_ctrl.sv) serves the column's 64 rows one handshake at a time. It is
+built from a two-flop synchroniser (rtl/sync2.sv), a round-robin arbiter (rtl/rr_arbiter.sv) and
+a latch-based clock gate (rtl/clock_gate.sv), which the flow maps onto sky130_fd_sc_hd__dlclkp.
+The RTL takes rst_n as released synchronously by its source.
+
+The sequencer has five states:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Outputs
+     - Leaves when
+   * - IDLE
+     - every ack low, cack low
+     - the arbiter has a synchronised request: ack[y] rises and the pointer moves to y + 1
+   * - GRANT
+     - ack[y]
+     - con_n or coff_n reads low (to REPORT), or req_n[y] reads high first (to IDLE, no event)
+   * - REPORT
+     - ack[y], ev_valid, ev_addr = y, ev_pol
+     - ev_ready is high at a clock edge: ev_valid falls and cack rises
+   * - CLEAR
+     - ack[y], cack
+     - req_n[y], con_n and coff_n all read high: ack[y] and cack fall together
+   * - GAP
+     - every ack low, cack low
+     - always, after one clock
+
+ev_pol is taken on the clock where the first column line reads low, and both lines low give one
+ON event. A pixel whose two lines fall further apart than a clock is reported with the first one.
+
+Synchronisers and clocks
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+* req_n, con_n and coff_n pass two flops each on the gated clock. any_n and en pass two flops
+  each on the free clock. Nothing reads a first stage.
+* en also clears its own synchroniser directly. A clock that stops right after en falls
+  would otherwise leave en_sync high, and the next wake would start with a stale count.
+* The gated domain (row and column synchronisers, arbiter, sequencer) is held in reset while
+  en_sync is low. en falling therefore returns it to idle at once, with every ack, cack and
+  ev_valid low, whether the clock still runs or not. It leaves reset two clocks after en rises.
+* Its clock runs while en_sync is high and any_n reads low, the sequencer is away from IDLE, or
+  a synchronised request is still seen. The last term lets the row synchronisers drain after a
+  request goes away, so a stale request does not greet the next wake of the clock.
+* The free clock reaches six flops (any_n's and en's synchronisers, crst and the power-up flag)
+  and the two gate latches. The 16-bit crst count sits behind its own gate, enabled while crst
+  is high, so it costs nothing once the column runs.
+* From an idle column, a request reaches ack on the fifth clock edge: two for any_n, one for the
+  gate to open and two for the row synchroniser. The timing budget allows four clocks. While the
+  gated clock already runs, it takes three.
+
+For the flow, en reaches the asynchronous set of crst and the clear of its own synchroniser. The
+release of either is safe at any phase: crst's D stays 1 until en_sync has risen, and the
+synchroniser's second flop absorbs the first one's recovery. Both paths can be false paths.
+
+crst and its counts
+~~~~~~~~~~~~~~~~~~~
+
+crst is set through the flop's asynchronous set by en low or rst_n low, because the clock may be
+stopped in sleep (finding 17). It is released on the clock edge WAKE_CYCLES (200, 20 us) edges
+after en_sync rises. The first release after rst_n uses POWERUP_CYCLES in place of WAKE_CYCLES,
+and the flag that selects it is set only when a count completes, so a sleep that interrupts the
+power-up count starts that count again.
+
+POWERUP_CYCLES is a parameter because the settling it covers depends on the darkest background
+the column must serve (finding 24). The default, 50000 clocks (5 ms), covers five time constants
+of a pixel at 1/4 of a 10 pA background. The column bench overrides it with 1000 for its scenario
+and keeps the default for its dark start.
+
+Order of cack and ack
+~~~~~~~~~~~~~~~~~~~~~
+
+cack falls slowly on its long line, and a pixel whose ack rose during that fall would see
+ack·cack, reset and withdraw unreported (finding 16). ack[y] and cack therefore fall on the same
+edge, GAP holds every ack low for the next clock, and IDLE grants on the clock after that, so
+the next ack rises two clock periods after cack fell. The logic bench counts as a failure any ack
+that rises while cack is high or less than one clock after cack fell. Its pixel model lets cack
+fall over 30 ns, so a grant on the edge that lowers cack also loses events there. Such a
+variant, tried on a scratch copy, gave 1063 failures, and 52 of the 64 simultaneous events were
+reported.
+
+Logic bench and reset test
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/logic.py compiles benches/logic/column_ctrl_tb.sv, the pixel model
+benches/logic/pixel_column.sv and the RTL in Icarus, and runs it with N = 64, WAKE_CYCLES = 200
+and POWERUP_CYCLES = 1000 on a 10 MHz clock. Each case has its own fixed seed. The pixel model
+requests with 5 to 30 ns of delay, pulls its column line 15 to 60 ns after its ack, releases
+its lines 10 to 80 ns after ack·cack and then stays refractory for 2 to 5 us. The bench counts as
+failures lost, invented, duplicated and misaddressed events, a wrong polarity, ev_addr or ev_pol
+moving while ev_valid waits, ev_valid falling unaccepted, more than one ack high, the order rule
+above, a row that waits 64 events while requesting, crst not high 1 ns after en fell, crst
+released outside 0 to 4 clocks past its count, and any edge of the gated clocks over 5000 idle
+clocks. Events still pending when crst rises were dropped by the pixels' reset and are not
+counted as lost.
+
+The figures below are from ``signoff sim signoff/channel.toml logic`` at commit e93182f (about
+5 s of CPU time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Events checked
+     - Notes
+   * - power-up
+     - 0
+     - crst released 1001 clocks after en, count 1000; pixels refused while crst was high
+   * - random events on 64 rows
+     - 482
+     - 500 arms, 0.1 to 4 us apart
+   * - simultaneous requests
+     - 64
+     - every row at once, ev_ready random
+   * - load
+     - 456
+     - every free row re-armed each 0.5 us for 400 us; longest wait 63 events
+   * - vanished requests
+     - 183
+     - 104 requests withdrawn before their column line fell
+   * - both polarities
+     - 282
+     - a quarter of the arms with both lines
+   * - ev_ready back-pressure
+     - 118
+     - ev_ready low for 5 to 40 us, high for 0.2 to 3 us
+   * - en falling mid-handshake
+     - 51
+     - 40 sleeps, 28 begun mid-handshake, half with the clock stopped; 128 events dropped by
+       crst; crst released 201 clocks after each wake
+   * - after sleep
+     - 95
+     -
+   * - idle
+     - 0
+     - no gated clock edge over 5000 clocks
+
+The run printed failures = 0 and events = 1731. ``signoff sim signoff/channel.toml
+logic_reset`` at the same commit printed unknowns = 0. That test starts the RTL from an unknown
+state with idle inputs, at each level of en and ev_ready, and counts x and z output bits before
+the first clock edge in reset, five clocks into reset and five clocks after the release. Its
+``--netlist`` option adds the flow's gate-level netlist with the kit's functional cell models
+once the flow writes one. On a netlist from a plain Yosys synthesis made only to try that
+option, it also counted 0.
+
+The planted fault tests/faults/rr_pointer_stuck.patch stops the round-robin pointer, so the
+lowest requesting row always wins. Applied by hand, it gave failures = 115: 60 starved rows under
+load and 55 in the back-pressure case, with a longest wait of 453 events.
+
+Co-simulation wrapper
+~~~~~~~~~~~~~~~~~~~~~
+
+benches/column_cosim.sv wraps column_ctrl (N = 64) for ngspice's d_cosim with one input and one
+output vector. The live pixels are rows 0, 21, 42 and 63, and every other req_n is held high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Bits
+   * - in[7:0]
+     - req_n of rows 63, 42, 21 and 0 (bits 7 to 4), any_n, coff_n, con_n, en (bit 0)
+   * - out[6:0]
+     - ev_valid, crst, cack (bits 6 to 4), ack of rows 63, 42, 21 and 0 (bits 3 to 0)
+
+The wrapper runs its own 10 MHz clock in whole periods while en is high and stops it on its low
+phase in sleep. rst_n is low for the first 1 us. A receiver raises ev_ready two clocks after
+ev_valid and lowers it after the handshake, and it writes each accepted event to events.txt in
+the run's folder as ``time_s addr pol`` (pol 1 for ON), flushed at once. ``make cosim`` builds
+build/logic/column_cosim.vvp with POWERUP_CYCLES = 1000 and build/logic/column_cosim_dark.vvp
+with the default. In a d_cosim deck the vector bits are listed from the most significant.
+
+A smoke deck run by hand (not kept) loaded column_cosim.vvp through ivlng with adc_bridge
+thresholds of 0.9 V and 2 ns edges on the bridges. en rose at 5 us, crst fell at 105.16 us,
+and a request on row 42 at 110 us gave ack 0.45 us later, ev_valid 0.23 us after con_n fell, one
+line ``1.115534e-04 42 1`` in events.txt, and ack and cack falling together 0.2 us after the
+lines were released. With a 1 us step the 120 us run took 248 time points, so the clock inside
+Icarus forces no analog time points. Only the bridges' own edges do.
