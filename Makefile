@@ -78,11 +78,11 @@ op-table: $(LAYOUT) $(MODEL)
 RTL := $(wildcard rtl/*.sv)
 COSIM := iverilog -g2012 -Wno-timescale -s column_cosim
 
-# the logic bench and the reset test; no corner bears on either
-logic:
+# the logic bench and the reset test; no corner bears on either, but signoff loads the model
+logic: $(MODEL)
 	signoff sim $(CONFIG) logic
 
-logic-reset:
+logic-reset: $(MODEL)
 	signoff sim $(CONFIG) logic_reset
 
 # the controller for the column's d_cosim bench, with a 1000-clock power-up count for the

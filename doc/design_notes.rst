@@ -806,8 +806,9 @@ Logic bench and reset test
 benches/logic.py compiles benches/logic/column_ctrl_tb.sv, the pixel model
 benches/logic/pixel_column.sv and the RTL in Icarus, and runs it with N = 64, WAKE_CYCLES = 200
 and POWERUP_CYCLES = 1000 on a 10 MHz clock. Each case has its own fixed seed. The pixel model
-requests with 5 to 30 ns of delay, pulls its column line 15 to 60 ns after its ack, releases
-its lines 10 to 80 ns after ack·cack and then stays refractory for 2 to 5 us. The bench counts as
+requests with 5 to 30 ns of delay and pulls its column line 15 to 60 ns after its ack. After
+ack·cack it releases req_n 10 to 40 ns later and its column line 5 to 40 ns after that, and then
+stays refractory for 2 to 5 us. The bench counts as
 failures lost, invented, duplicated and misaddressed events, a wrong polarity, ev_addr or ev_pol
 moving while ev_valid waits, ev_valid falling unaccepted, more than one ack high, the order rule
 above, a row that waits 64 events while requesting, crst not high 1 ns after en fell, crst
@@ -835,13 +836,13 @@ The figures below are from ``signoff sim signoff/channel.toml logic`` at commit 
      - every row at once, ev_ready random
    * - load
      - 456
-     - every free row re-armed each 0.5 us for 400 us; longest wait 63 events
+     - every free row re-armed each 0.5 us for 400 us, ev_ready random; longest wait 63 events
    * - vanished requests
      - 183
      - 104 requests withdrawn before their column line fell
    * - both polarities
      - 282
-     - a quarter of the arms with both lines
+     - half of the arms with both lines
    * - ev_ready back-pressure
      - 118
      - ev_ready low for 5 to 40 us, high for 0.2 to 3 us
@@ -894,6 +895,6 @@ with the default. In a d_cosim deck the vector bits are listed from the most sig
 A smoke deck run by hand (not kept) loaded column_cosim.vvp through ivlng with adc_bridge
 thresholds of 0.9 V and 2 ns edges on the bridges. en rose at 5 us, crst fell at 105.16 us,
 and a request on row 42 at 110 us gave ack 0.45 us later, ev_valid 0.23 us after con_n fell, one
-line ``1.115534e-04 42 1`` in events.txt, and ack and cack falling together 0.2 us after the
-lines were released. With a 1 us step the 120 us run took 248 time points, so the clock inside
+line ``1.115534e-04 42 1`` in events.txt, and ack and cack falling together 0.28 us after the
+last line rose. With a 1 us step the 120 us run took 248 time points, so the clock inside
 Icarus forces no analog time points. Only the bridges' own edges do.

@@ -72,9 +72,10 @@ the extracted core's node capacitances (benches/blocks.inc); the From column say
 | step rows at the same crossings, 10 pA | as the step rows | 429.0 us, 0, 0 | fs_cold_lv | extracted core |
 | wake_settle of chan_core alone (signoff/chan_core.toml) | at most 20 us | 3.19 us | ss_hot | extracted core |
 
-The column's other rows (column_function_typical and column_function_corners, logic_bench,
-logic_reset and the flow's slack and violation rows) are not built yet and stand in
-`signoff/pending`, with the column's blocks and its planted logic fault.
+The column's controller meets logic_bench and logic_reset (doc/design_notes.rst, Column
+controller), and its planted fault, a stuck round-robin pointer, is caught by logic_bench. The
+column's other rows (column_function_typical and column_function_corners and the flow's slack and
+violation rows) are not built yet and stand in `signoff/pending`, with the column's blocks.
 
 Every row of the channel's specification is met. The project's own noise row is unmet at the hot
 corners and stands in `signoff/pending` with the column's rows, so signoff/channel.toml ends in
@@ -158,6 +159,9 @@ make function CORNER=tt      # the channel's main bench: the whole scenario at 1
 make local_range CORNER=tt   # the same with the pixel at 1/4 and 4 times the replica's 1 nA
 make global CORNER=tt        # pixel and replica step together (no row)
 make column_loops CORNER=tt  # both level loops with 64 pixels on the lines
+make logic                   # the column controller's self-checking bench (Icarus)
+make logic-reset             # unknown controller outputs after reset
+make cosim                   # the controller's .vvp files for the column's d_cosim bench
 bash .ci/run                 # installs what the tests use, then runs make test
 ```
 
