@@ -279,6 +279,7 @@ module column_ctrl_tb;
     failures_before = failures;
     seed = 303;
     ready_mode = READY_RANDOM;
+    longest_wait = 0;
     for (row = 0; row < N; row++)
       fire(row, $dist_uniform(seed, OFF, ON), accepted);
     drain("simultaneous", events_before, failures_before);
