@@ -816,7 +816,7 @@ released outside 0 to 4 clocks past its count, and any edge of the gated clocks 
 clocks. Events still pending when crst rises were dropped by the pixels' reset and are not
 counted as lost.
 
-The figures below are from ``signoff sim signoff/channel.toml logic`` at commit e93182f (about
+The figures below are from ``signoff sim signoff/channel.toml logic`` at commit 1bdf8d9 (about
 5 s of CPU time).
 
 .. list-table::
