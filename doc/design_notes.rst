@@ -866,8 +866,9 @@ once the flow writes one. On a netlist from a plain Yosys synthesis made only to
 option, it also counted 0.
 
 The planted fault tests/faults/rr_pointer_stuck.patch stops the round-robin pointer, so the
-lowest requesting row always wins. Applied by hand, it gave failures = 115: 60 starved rows under
-load and 55 in the back-pressure case, with a longest wait of 453 events.
+lowest requesting row always wins. Applied by hand, and in signoff's faults check at commit
+33c241a, it gave failures = 115: 60 starved rows under load and 55 in the back-pressure case,
+with a longest wait of 453 events.
 
 Co-simulation wrapper
 ~~~~~~~~~~~~~~~~~~~~~
