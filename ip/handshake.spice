@@ -32,8 +32,8 @@ xrecharge refr vrefr feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12
 * RESET OUTPUT
 * refr ramps at a few tenths of a volt a microsecond. Both inverter devices are long, which keeps
 * the current through them under 1 uA while refr passes the threshold, and xkeep then snaps refr
-* to vdd, so rst falls in a few ns.
-xrst_p rst refr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ raises rst and the core's hold gates in about 10 ns at ss_cold
+* to vdd, so rst falls within about 20 ns.
+xrst_p rst refr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ raises rst and the core's hold gates in about 15 ns at ss_cold
 xrst_n rst refr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit the current during the ramp, and most of refr's capacitance
 xkeep refr rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak feedback, the reset pair and xrefr_crst overcome it
 
