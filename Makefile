@@ -1,6 +1,6 @@
 CONFIG := signoff/channel.toml
 CORNER ?= tt
-BENCHES := step gain level wake threshold supply loops column_loops function local_range noise
+BENCHES := step gain level wake threshold supply loops column_loops function local_range noise handshake handshake_trip
 
 .PHONY: test pytest signoff pending op-table global layout layout-png model threshold-sweep datasheet-runs datasheet $(BENCHES)
 

@@ -24,13 +24,6 @@ def first_after(edges, time, what):
     return float(later[0])
 
 
-def last_before(edges, time, what):
-    earlier = edges[edges < time]
-    if not len(earlier):
-        raise BenchError(f"no {what} before {time * 1e6:.3f} us")
-    return float(earlier[-1])
-
-
 def minimum(t, v, start, end):
     inside = (t >= start) & (t <= end)
     if not np.any(inside):
@@ -38,11 +31,16 @@ def minimum(t, v, start, end):
     return float(np.min(v[inside]))
 
 
+def integral(t, v):
+    # np.trapezoid needs numpy 2, and CI allows 1.26
+    return float(np.sum((v[1:] + v[:-1]) / 2 * np.diff(t)))
+
+
 def average(t, v, start, end):
     inside = (t >= start) & (t <= end)
     if np.count_nonzero(inside) < 2:
         raise BenchError(f"no samples from {start * 1e6:.3f} to {end * 1e6:.3f} us")
-    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    return integral(t[inside], v[inside]) / (t[inside][-1] - t[inside][0])
 
 
 class Edges:
@@ -126,7 +124,7 @@ def event_figures(edges, index, polarity, previous_end):
     ramp = (edges.t >= t_ack_fall + 50e-9) & (edges.t <= t_rst_fall - 20e-9)
     figures["i_hs_ramp_peak_ua"] = float(np.max(current[ramp])) * 1e6
     snap = (edges.t >= t_ack_fall + 50e-9) & (edges.t <= t_rst_fall + 100e-9)
-    figures["q_hs_ramp_pc"] = float(np.trapezoid(current[snap], edges.t[snap])) * 1e12
+    figures["q_hs_ramp_pc"] = integral(edges.t[snap], current[snap]) * 1e12
 
     # the controller's order: ack after the request, cack after the polarity, both low after release
     errors += int(not t_req < t_ack_in)

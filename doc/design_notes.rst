@@ -714,3 +714,214 @@ commit 970fcac unless another run is named, and comes from the extracted core.
 * The supply bench's first version named a measure and a node alike (bench_ua), and ngspice read
   the measure's scalar where the second measure asked for the node, giving a sleep share of 0.
   The node is now bench_ref.
+
+Handshake and line interface
+----------------------------
+
+Each pixel gets a handshake cell (ip/handshake.spice, 17 transistors) beside chan_core, and
+ip/pixel.spice puts the two together. Every row has a row_if (10 transistors) and the column one
+column_if (25 transistors). All three are hand-written transistor cells.
+
+The handshake works as follows:
+
+* on and off pull req_n[y] low through two minimum NMOS devices. The row's pull-up and its sense
+  sit in row_if, which also pulls the column's wired-OR any_n low while its row requests.
+* With ack[y] high, an ack-gated series pair pulls con_n (with on) or coff_n (with off) low. The
+  ack device sits on the line, so a pixel that fires without its ack adds only a junction there.
+* The refractory node refr is pulled low by the ack·cack series pair, by crst, and by a device on
+  a local inverter of en while the column sleeps. A starved PMOS (one unit of the vrefr mirror)
+  recharges it. rst is the inverse of refr, so rst is high while refr is low.
+* While rst is high, chan_core's hold takes on and off low, which releases req_n, con_n and
+  coff_n. Once the controller lowers ack and cack, refr ramps up and rst falls after T_refr.
+
+The sleep clamp uses a local inverter of en rather than a second enable line along the column. In
+sleep, a PMOS in series with the recharge device opens, so the clamp holds refr low without
+carrying the recharge current.
+
+column_if makes the two biases from diode-connected PMOS devices fed by sink currents (ib_hs and
+ib_refr, 100 nA each in the bench). Every pull-up is a unit of the vbp_pu mirror, and every
+recharge device is a unit of the vrefr mirror, so the pull-up strength and T_refr follow currents.
+The senses are two inverters, so con_sense, coff_sense, any_sense and req_sense stay active low,
+like the controller's inputs. The cack and crst drivers are two-stage buffers.
+
+The sizes that matter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - Recharge (handshake) and vrefr diode (column_if)
+     - 0.42/4, and 32 of them in the diode
+     - about 3 nA a pixel from 100 nA, which puts T_refr at 4.5 to 6.1 us
+   * - rst inverter (handshake)
+     - PMOS 0.42/2, NMOS 0.42/8
+     - limits the current while refr ramps through the threshold, and still raises rst in 15 ns
+       at ss_cold
+   * - Keeper (handshake)
+     - PMOS 0.42/1, gate on rst
+     - snaps refr to vdd once rst starts to fall, so rst falls cleanly. The ack·cack pair
+       overcomes it only once cack is above 0.85 V
+   * - Column pull-downs (handshake)
+     - 0.84/0.15 pairs
+     - 1 pF of line against 8 uA in 12 ns at ss_cold
+   * - Pull-ups (row_if, column_if)
+     - 0.42/0.5 units of vbp_pu, 20 on req_n, 80 on each column line
+     - 2 uA for 0.2 pF of row and 8 uA for 1 pF of column, so the lines rise in about 100 ns
+   * - cack and crst output stages (column_if)
+     - NMOS 4/0.15, PMOS 8/0.5
+     - cack below 0.4 V in under 2 ns with 1 pF and 63 pixels' gates
+
+The first rst inverter had a 0.84/0.15 PMOS and a 0.42/4 NMOS. refr ramps at only a few tenths
+of a volt a microsecond, and at ff_hot that inverter drew up to 5.5 uA while refr passed its
+threshold, about 6.8 pC an event (the handshake bench at ff_hot on that first cell, before it
+was committed). The long 0.42/2 and
+0.42/8 pair now keeps the peak to 0.64 uA and the charge to 0.9 pC at ff_hot. The current stops
+once the keeper has snapped refr to vdd. In idle and in sleep the cell draws only leakage (11 pA
+and 3 pA at most).
+
+A short PMOS that is off while idle leaks about 25 nA/um at ff_hot. The cack and crst drivers
+first had 8/0.15 output PMOS devices, which leaked 0.2 uA each, and a row's 2/0.15 ack driver
+leaked 55 nA, 3.5 uA for 64 rows (operating point of the two interface cells at ff_hot, a run the
+project does not keep). Those PMOS devices are now 0.5 um long. column_if and one row_if then draw
+14 to 26 nA beyond their 200 nA of reference current, idle or asleep, the idle pixels' leakage on
+the lines included.
+
+The bench's controller is three PWL sources at fixed times. ack rises 8 to 9 us after the event
+and cack 500 ns after ack, and both fall together 500 ns later. benches/handshake.py checks this
+order on the waves (ack after req_sense falls, cack after the polarity's sense falls, every sense
+high when ack and cack fall) and counts any break as a sequence error. The run also sleeps with
+crst low, so that the pixel's own clamp alone holds rst, and then wakes with crst high for 20 us.
+
+The cack level that would reset a waiting pixel comes from benches/handshake_trip.sp, which ramps
+cack slowly with ack high. A DC sweep first gave 0.43 V at ff_cold, because the keeper makes refr
+bistable and the solver took the reset state as soon as the ack·cack pair could outrun the
+recharge current. The ramp gives 0.85 V at ff_hot and 0.96 V at ss_cold, so the 0.4 V at which
+cack_fall is read leaves more than 0.4 V of margin.
+
+Figures from ``signoff sim signoff/channel.toml handshake --corner C`` and ``handshake_trip`` at
+commit c850093, one live pixel (extracted chan_core, schematic handshake, row_if and column_if)
+at 10 nA with a 30% step up and back down. The 63 other pixels and rows are their junctions and
+gates on the lines, with 1 pF of wire a column line and 0.2 pF a row line. Where the ON and OFF
+events differ, the ON figure comes first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - req_fall_ns
+     - 20
+     - 4.0
+     - 6.4 / 6.6
+     - 6.4 / 6.5
+     - 2.1
+     - 1.6 / 2.0
+   * - con_fall_ns, coff_fall_ns
+     - 50
+     - 8.1
+     - 12.2
+     - 12.3
+     - 5.6
+     - 6.1
+   * - rst_delay_ns
+     - 50
+     - 9.2
+     - 15.0
+     - 15.2
+     - 6.1
+     - 6.5
+   * - release_ns
+     - 200
+     - 116
+     - 120
+     - 116 / 117
+     - 118
+     - 116
+   * - cack_fall_ns (to 0.4 V)
+     - 20
+     - 1.3
+     - 1.7
+     - 1.7
+     - 1.0
+     - 1.1
+   * - cack_trip_v
+     - above 0.4
+     - 0.90
+     - 0.96
+     - 0.92
+     - 0.88
+     - 0.85
+   * - t_refr_us
+     - 2 to 10
+     - 5.08
+     - 4.47
+     - 4.77
+     - 5.55
+     - 5.99
+   * - t_refr_crst_us
+     - 2 to 10
+     - 5.17
+     - 4.55
+     - 4.86
+     - 5.59
+     - 6.07
+   * - diff_settle_us (1 mV)
+     - below T_refr
+     - 1.2 / 1.8
+     - 1.2 / 1.8
+     - 2.0 / 2.3
+     - 1.0 / 1.5
+     - 1.4 / 1.8
+   * - pedestal_mv (20 us after release)
+     -
+     - -1.2
+     - -0.9
+     - -0.9 / -1.0
+     - -1.4
+     - -1.5 / -1.4
+   * - rst_min_sleep_v, rst_min_crst_v
+     - vdd
+     - 1.80
+     - 1.62
+     - 1.62
+     - 1.98
+     - 1.98
+   * - i_hs_idle_na, i_hs_sleep_na
+     - leakage
+     - 0.002, 0.001
+     - 0.001, 0.001
+     - 0.003, 0.001
+     - 0.007, 0.001
+     - 0.011, 0.003
+   * - i_hs_ramp_peak_ua
+     -
+     - 0.21
+     - 0.03
+     - 0.09
+     - 0.48
+     - 0.64
+   * - q_hs_ramp_pc (an event)
+     -
+     - 0.25
+     - 0.07
+     - 0.12
+     - 0.58
+     - 0.90
+   * - i_if_idle_na (200 nA of references included)
+     - leakage
+     - 219
+     - 214
+     - 217
+     - 222
+     - 226
+
+Every run printed sequence_errors = 0 and events = 2. i_if_sleep_na equals i_if_idle_na to
+within 0.01 nA. The pedestal after the crst release reads -0.9 to -1.4 mV except at ff_cold,
+where it reads -4.2 mV (20 us after a release 25 us after wake).
