@@ -1,10 +1,10 @@
 CONFIG := signoff/channel.toml
 CORNER ?= tt
-BENCHES := step gain level wake threshold supply loops column_loops function local_range noise handshake handshake_trip
+BENCHES := step gain level wake threshold supply loops column_loops function local_range noise handshake handshake_trip column
 
-.PHONY: test pytest signoff pending op-table global layout layout-png model threshold-sweep datasheet-runs datasheet logic logic-reset cosim $(BENCHES)
+.PHONY: test pytest signoff pending op-table global column-dark layout layout-png model threshold-sweep datasheet-runs datasheet logic logic-reset cosim $(BENCHES)
 
-test: pytest pending layout model signoff
+test: pytest pending layout model cosim signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -14,6 +14,7 @@ pytest:
 # runs signoff depends on both files. They are redrawn or recompiled only when their sources change.
 LAYOUT := build/layout/chan_core.mag
 MODEL := build/model/channel_model.osdi
+VVP := build/logic/column_cosim.vvp build/logic/column_cosim_dark.vvp
 
 # A failed draw or compile leaves no target behind that would pass for up to date.
 .DELETE_ON_ERROR:
@@ -38,7 +39,7 @@ layout-png: $(LAYOUT)
 	$(PYTHON_EXE) tools/layout_png.py build/layout/chan_core.gds doc/chan_core_layout.png
 
 # every configuration; a run that ends in FAIL or ERROR exits non-zero
-signoff: $(LAYOUT) $(MODEL)
+signoff: $(LAYOUT) $(MODEL) $(VVP)
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
@@ -47,8 +48,12 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 # one bench at one corner, e.g. make step CORNER=ss_cold
-$(BENCHES): $(LAYOUT) $(MODEL)
+$(BENCHES): $(LAYOUT) $(MODEL) $(VVP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the column from power-up at 10 pA with the controller's own power-up count
+column-dark: $(LAYOUT) $(MODEL) $(VVP)
+	signoff sim $(CONFIG) column_dark --corner $(CORNER) --at iph=1e-11
 
 # pixel and replica step together, at 10 pA and 1 nA
 global: $(LAYOUT) $(MODEL)
