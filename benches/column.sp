@@ -4,17 +4,18 @@ column: four live pixels of a 64-pixel column with their handshake and the contr
 * SCENARIO
 * The supply ramps with en low and the controller's clock stopped. After wake each live pixel
 * steps alone by 1.2, 0.8, 1.05 and 0.95 of its light, then two pixels step apart, all four step
-* up together, and one pixel steps threefold. The column then sleeps, wakes and sees one more step.
-.param t_en=20u t_first=200u window=50u
+* up together, and one pixel's light rises threefold in 30 us, faster than its refractory time
+* lets it report. The column then sleeps, wakes and sees one more step.
+.param t_en=20u t_first=200u window=40u
 .param t_pair={t_first+16*window} t_all={t_pair+window} t_triple={t_all+window}
-.param t_sleep={t_triple+window} t_wake={t_sleep+60u} t_last={t_wake+90u} t_end={t_last+window}
+.param t_sleep={t_triple+100u} t_wake={t_sleep+60u} t_last={t_wake+90u} t_end={t_last+window}
 .param k0=0.25 k1=1 k2=1 k3=4
 
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Ven en 0 pwl(0 0 {t_en} 0 {t_en+5n} {vdd} {t_sleep} {vdd} {t_sleep+5n} 0 {t_wake} 0 {t_wake+5n} {vdd})
 
 * PHOTOCURRENTS
-* Each step takes 1 us. stim0 to stim3 carry the live pixels' photocurrents in amperes as volts.
+* Each step takes 1 us, the threefold rise 30 us. stim0 to stim3 carry the live pixels' photocurrents in amperes as volts.
 .param s0={t_first} s1={t_first+4*window} s2={t_first+8*window} s3={t_first+12*window}
 Vstim0 stim0 0 pwl(0 {k0*iph}
 + {s0} {k0*iph} {s0+1u} {1.2*k0*iph}
@@ -29,7 +30,7 @@ Vstim1 stim1 0 pwl(0 {k1*iph}
 + {s1+3*window} {1.008*k1*iph} {s1+3*window+1u} {0.9576*k1*iph}
 + {t_pair} {0.9576*k1*iph} {t_pair+1u} {1.14912*k1*iph}
 + {t_all} {1.14912*k1*iph} {t_all+1u} {1.378944*k1*iph}
-+ {t_triple} {1.378944*k1*iph} {t_triple+1u} {4.136832*k1*iph})
++ {t_triple} {1.378944*k1*iph} {t_triple+30u} {4.136832*k1*iph})
 Vstim2 stim2 0 pwl(0 {k2*iph}
 + {s2} {k2*iph} {s2+1u} {1.2*k2*iph}
 + {s2+window} {1.2*k2*iph} {s2+window+1u} {0.96*k2*iph}

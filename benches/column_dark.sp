@@ -3,7 +3,7 @@ column_dark: the column from power-up at a dim background, with the controller's
 
 * SCENARIO
 * The supply ramps with en low. The controller holds crst for its power-up count (5 ms), then
-* pixels at 1/4 and 4 times the replica step apart twice, 2 ms a window.
+* pixels at 1/4 and 4 times the replica step by 1.2 and then 0.8 together, 2 ms a window.
 .param t_en=20u t_first=6m window=2m t_end={t_first+2*window}
 .param k0=0.25 k1=1 k2=1 k3=4
 
@@ -17,8 +17,8 @@ Vstim0 stim0 0 pwl(0 {k0*iph}
 Vstim1 stim1 0 {k1*iph}
 Vstim2 stim2 0 {k2*iph}
 Vstim3 stim3 0 pwl(0 {k3*iph}
-+ {t_first} {k3*iph} {t_first+1u} {0.8*k3*iph}
-+ {t_first+window} {0.8*k3*iph} {t_first+window+1u} {0.96*k3*iph})
++ {t_first} {k3*iph} {t_first+1u} {1.2*k3*iph}
++ {t_first+window} {1.2*k3*iph} {t_first+window+1u} {0.96*k3*iph})
 Vstim_rep stim_rep 0 {iph}
 Vstim_col stim_col 0 {kcol*iph}
 

@@ -72,22 +72,33 @@ def read_events(path):
     return events
 
 
+def light_changes(t, stim):
+    """(start, ratio) of each change between two settled levels; a ramp starts where its old level ends."""
+    changes = []
+    levels = measure.flat_levels(t, stim)
+    for (_, old_end, old), (_, _, new) in zip(levels, levels[1:]):
+        if abs(new - old) <= measure.LEVEL_TOLERANCE * max(abs(old), 1e-30):
+            continue
+        changes.append((float(t[old_end]), new / old if old > 0 else np.inf))
+    return changes
+
+
 def column_windows(t, stims, en, vdd):
-    """Windows between enable edges and photocurrent steps; stims maps row -> photocurrent."""
+    """Windows between enable edges and light changes; stims maps row -> photocurrent."""
     boundaries = []
 
     # enable edges
     for time in np.concatenate((measure.rising_edges(t, en, vdd / 2), measure.falling_edges(t, en, vdd / 2))):
         boundaries.append((float(time), None, None))
 
-    # photocurrent steps
+    # light changes
     for row, stim in stims.items():
-        for time, ratio in measure.stim_steps(t, stim):
+        for time, ratio in light_changes(t, stim):
             awake = measure.value_at(t, en, time) >= vdd / 2
             boundaries.append((time, row, measure.expected_polarity(ratio) if awake else "none"))
     boundaries.sort(key=lambda item: item[0])
 
-    # group steps that come together
+    # group changes that come together
     starts = []
     for time, row, expected in boundaries:
         if starts and row is not None and starts[-1][2] and time - starts[-1][0] <= STEP_GROUPING:
@@ -126,12 +137,19 @@ def score_windows(windows, events):
     return results
 
 
+class RequestFigures(NamedTuple):
+    requests: int
+    lost: int
+    extra: int
+    longest_service: float | None  # acknowledge high, for one event
+    longest_wait: float | None  # request to acknowledge falling, queueing included
+
+
 def request_figures(t, requests, acks, events, vdd):
-    """Requests lost or events invented per row, and the longest request-to-acknowledge-release cycle."""
-    lost = 0
-    extra = 0
-    count = 0
-    cycles = []
+    """Requests lost or events invented per row, and the longest handshake of one row."""
+    count = lost = extra = 0
+    services = []
+    waits = []
     for row, request in requests.items():
         falls = measure.falling_edges(t, request, vdd / 2)
         count += len(falls)
@@ -139,13 +157,28 @@ def request_figures(t, requests, acks, events, vdd):
         lost += max(0, len(falls) - reported)
         extra += max(0, reported - len(falls))
 
-        # cycle: request falls, then this row's acknowledge falls
+        # each request, then this row's acknowledge rising and falling
+        ack_rises = measure.rising_edges(t, acks[row], vdd / 2)
         ack_falls = measure.falling_edges(t, acks[row], vdd / 2)
         for fall in falls:
-            later = ack_falls[ack_falls > fall]
-            if len(later):
-                cycles.append(float(later[0] - fall))
-    return lost, extra, (max(cycles) if cycles else None), count
+            rises = ack_rises[ack_rises > fall]
+            if not len(rises):
+                continue
+            ends = ack_falls[ack_falls > rises[0]]
+            if len(ends):
+                services.append(float(ends[0] - rises[0]))
+                waits.append(float(ends[0] - fall))
+    return RequestFigures(count, lost, extra, max(services) if services else None, max(waits) if waits else None)
+
+
+def shortest_spacing(events):
+    """Shortest time between two events of one row, or None."""
+    spacings = []
+    for row in {event.row for event in events}:
+        times = np.array([event.time for event in events if event.row == row])
+        if len(times) > 1:
+            spacings.append(float(np.min(np.diff(times))))
+    return min(spacings) if spacings else None
 
 
 def column_figures(waves, events, rows, vdd):
@@ -163,17 +196,21 @@ def column_figures(waves, events, rows, vdd):
             print(f"column_score.py: window {number} ({window.start * 1e6:.3f} to {window.end * 1e6:.3f} us, "
                   f"expected {window.expected or 'none'}) failed: {result.reason}", file=sys.stderr)
 
-    lost, extra, longest, request_count = request_figures(t, requests, acks, events, vdd)
+    handshakes = request_figures(t, requests, acks, events, vdd)
     figures = {
         "errors": sum(result.failed for result in results),
         "windows": len(windows),
         "events": len(events),
-        "requests": request_count,
-        "lost_requests": lost,
-        "extra_events": extra,
+        "requests": handshakes.requests,
+        "lost_requests": handshakes.lost,
+        "extra_events": handshakes.extra,
     }
-    if longest is not None:
-        figures["handshake_max_us"] = longest * 1e6
+    if handshakes.longest_service is not None:
+        figures["handshake_max_us"] = handshakes.longest_service * 1e6
+        figures["request_wait_max_us"] = handshakes.longest_wait * 1e6
+    spacing = shortest_spacing(events)
+    if spacing is not None:
+        figures["event_spacing_min_us"] = spacing * 1e6
     return figures
 
 

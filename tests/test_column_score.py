@@ -30,7 +30,7 @@ def pulse_high(t, edges):
     return VDD - pulse_low(t, edges)
 
 
-def record(tmp_path, steps=None, requests=None, acks=None, events=()):
+def record(tmp_path, steps=None, requests=None, acks=None, events=(), edge=1e-6):
     """Waves and events of a small scenario: en rises at 20 us, steps given as row index -> [(time, ratio)]."""
     steps = steps or {0: [(200e-6, 1.2)], 1: [(300e-6, 0.8)]}
     requests = requests or {0: [(203e-6, 204e-6)], 1: [(305e-6, 306e-6)]}
@@ -44,7 +44,7 @@ def record(tmp_path, steps=None, requests=None, acks=None, events=()):
         points = [(0, 1e-9)]
         level = 1e-9
         for time, ratio in steps.get(index, []):
-            points += [(time, level), (time + 1e-6, level * ratio)]
+            points += [(time, level), (time + edge, level * ratio)]
             level *= ratio
         points.append((1, level))
         columns[f"v(stim{index})"] = pwl(grid, points)
@@ -84,7 +84,9 @@ def test_clean_scenario_has_no_errors(tmp_path, capsys):
     assert figures["events"] == 2
     assert figures["requests"] == 2
     assert figures["lost_requests"] == 0
-    assert figures["handshake_max_us"] == pytest.approx(2.0, abs=0.01)
+    assert figures["handshake_max_us"] == pytest.approx(1.7, abs=0.01)
+    assert figures["request_wait_max_us"] == pytest.approx(2.0, abs=0.01)
+    assert "event_spacing_min_us" not in figures
 
 
 def test_missing_event_fails_its_window(tmp_path, capsys):
@@ -147,7 +149,8 @@ def test_longest_cycle_either_order(tmp_path, capsys, first, second):
     acks = {0: [(203.3e-6, 203e-6 + first * 1e-6)], 1: [(305.3e-6, 305e-6 + second * 1e-6)]}
     waves, events_file = record(tmp_path, requests=requests, acks=acks, events=GOOD_EVENTS)
     _, figures, _ = figures_of(capsys, waves, events_file)
-    assert figures["handshake_max_us"] == pytest.approx(3.0, abs=0.01)
+    assert figures["handshake_max_us"] == pytest.approx(2.7, abs=0.01)
+    assert figures["request_wait_max_us"] == pytest.approx(3.0, abs=0.01)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -194,4 +197,18 @@ def test_each_request_pairs_with_the_next_acknowledge(tmp_path, capsys):
     _, figures, _ = figures_of(capsys, waves, events_file)
     assert figures["errors"] == 0
     assert figures["requests"] == 2
-    assert figures["handshake_max_us"] == pytest.approx(1.5, abs=0.01)
+    assert figures["handshake_max_us"] == pytest.approx(1.2, abs=0.01)
+    assert figures["request_wait_max_us"] == pytest.approx(1.5, abs=0.01)
+    assert figures["event_spacing_min_us"] == pytest.approx(47.0, abs=0.01)
+
+
+def test_a_slow_change_opens_its_window_where_it_starts(tmp_path, capsys):
+    steps = {0: [(200e-6, 3.0)]}
+    requests = {0: [(210e-6, 211e-6), (220e-6, 221e-6)]}
+    acks = {0: [(210.3e-6, 211.5e-6), (220.3e-6, 221.5e-6)]}
+    events = [(211e-6, 0, 1), (221e-6, 0, 1)]
+    waves, events_file = record(tmp_path, steps=steps, requests=requests, acks=acks, events=events, edge=30e-6)
+    _, figures, _ = figures_of(capsys, waves, events_file)
+    assert figures["windows"] == 3
+    assert figures["errors"] == 0
+    assert figures["event_spacing_min_us"] == pytest.approx(10.0, abs=0.01)
