@@ -6,7 +6,7 @@ column: four live pixels of a 64-pixel column with their handshake and the contr
 * steps alone by 1.2, 0.8, 1.05 and 0.95 of its light, then two pixels step apart, all four step
 * up together, and one pixel's light rises threefold in 30 us, faster than its refractory time
 * lets it report. The column then sleeps, wakes and sees one more step.
-.param t_en=20u t_first=200u window=40u
+.param t_en=20u t_first=200u window=30u
 .param t_pair={t_first+16*window} t_all={t_pair+window} t_triple={t_all+window}
 .param t_sleep={t_triple+100u} t_wake={t_sleep+60u} t_last={t_wake+90u} t_end={t_last+window}
 .param k0=0.25 k1=1 k2=1 k3=4
@@ -50,9 +50,9 @@ Vstim_col stim_col 0 {kcol*iph}
 
 .include benches/column_bench.inc
 
-* The controller's outputs reach the circuit 200 ns late. Every analog step is shorter than that,
+* The controller's outputs reach the circuit 300 ns late. Every analog step is shorter than that,
 * so the co-simulation never has to take back a time point that it has already passed to Icarus.
-.model ctl d_cosim simulation="ivlng" delay=200n sim_args=["$ROOT/build/logic/column_cosim.vvp"]
+.model ctl d_cosim simulation="ivlng" delay=300n sim_args=["$ROOT/build/logic/column_cosim.vvp"]
 
 .csparam awake_from={t_first-40u}
 .csparam awake_to={t_first-5u}
@@ -63,7 +63,7 @@ Vstim_col stim_col 0 {kcol*iph}
 * fivefold and the time of each point by a third. The events and handshake times of a 300 us slice
 * at tt agree with the channel's tolerances within 2%.
 .options reltol=1e-3 chgtol=1e-15 klu
-.tran 0.19u {t_end} 0 0.19u
+.tran 0.29u {t_end} 0 0.29u
 .control
 set wr_singlescale
 set wr_vecnames
