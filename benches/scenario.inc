@@ -14,7 +14,7 @@ Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+5n} {vdd})
 Vrst rst_init 0 pwl(0 {vdd} {t_rel} {vdd} {t_rel+5n} 0)
 .include benches/fixture.inc
 
-.tran 0.5u {t_end}
+.tran 1u {t_end}
 .control
 set wr_singlescale
 set wr_vecnames

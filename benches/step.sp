@@ -15,7 +15,7 @@ Ven en_src 0 {vdd}
 Vrst rst_init 0 pwl(0 {vdd} {t_rel} {vdd} {t_rel+5n} 0 {t_reset} 0 {t_reset+5n} {vdd} {t_reset+2u} {vdd} {t_reset+2u+5n} 0)
 .include benches/fixture.inc
 
-.tran 0.5u {t_end}
+.tran 1u {t_end}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -442,3 +442,75 @@ same for every pixel of a column. The faults below are open.
        transmission gate are off with about 0.1 V across them. Check with an operating point in
        sleep at ff_hot with mismatch seeds.
      - Open (pending, review_gate_leakage). The wake bench sleeps 400 us only.
+
+Review of the column plan
+-------------------------
+
+The column's part of the plan was reviewed before any of it was built (findings 16 to 20 and,
+from the review of the drawn core, 24). Rows 42 to 46 give each finding's failing case, its fix
+and the run that covers it now. The column bench and the logic bench are described in the design
+notes (Column controller, Handshake and line interface, Column bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 42
+     - The next row was granted on the edge that lowered cack. cack drives 64 gates and about
+       1 pF and falls over several ns, while the next ack rises in a few, so ack·cack resets the
+       waiting pixel, which withdraws its request unreported.
+     - serious
+     - ack and cack fall on one edge, the controller holds every ack low for the next clock and
+       grants on the clock after, so an ack rises two clocks after cack fell. column_if's cack
+       driver (8/0.15 and 4/0.15 output stage) brings cack below 0.4 V within 1.7 ns at
+       ss_cold, and a waiting pixel resets only above 0.85 V.
+     - logic_bench counts an ack that rises while cack is high, or within a clock of its fall, as
+       a failure: 0 in 1731 events; a scratch copy that grants on the edge that lowers cack gave
+       1063 failures. The handshake bench gives cack_fall_ns and cack_trip_v at every corner. The
+       column bench's four-pixel window reports all four pixels with no lost request at every
+       corner (column_function_typical and column_function_corners, met).
+   * - 43
+     - crst followed en through a synchroniser, but the clock stops in sleep, so crst was never
+       set and chan_core's hold lifted at en's edge; every pixel fired at wake.
+     - serious
+     - crst is set through the flop's asynchronous set by en low and released on the clock 200
+       edges after the synchronised en rises. Each pixel also holds its refractory node low from
+       a local inverter of en, and the bench stops the clock while en is low.
+     - The logic bench's sleep case (40 sleeps, 28 in mid-handshake, crst high within 1 ns of en
+       falling); the handshake bench (rst held high by en low and by crst at every corner); the
+       column scenario's 60 us sleep with the clock stopped and its quiet window after the wake
+       (column_function_typical and column_function_corners, met).
+   * - 44
+     - A 10 MHz clock as an analog source gives about 220,000 time points a millisecond, and the
+       column's six runs would add 50 to 180 CPU-minutes to CI.
+     - serious
+     - The clock runs inside Icarus and drives only the controller. Its edges force no analog
+       time point; the controller's outputs reach the circuit through dac_bridge with 2 ns edges
+       and 300 ns of d_cosim delay, so that no analog step is longer than the delay and the
+       co-simulation never takes back a time point. The counts of a 50 us slice and the run
+       times are in the design notes (Column bench).
+     - The column bench's run time, recorded in the design notes and the README's CI time.
+   * - 45
+     - The power table left out the controller's clock: at about 46 fJ a flop a cycle, 128
+       synchroniser flops on a free 10 MHz clock draw 33 uA, against 83 uA for 64 pixels.
+     - serious
+     - A wired-OR any_n line. Only any_n's and en's synchronisers, crst and a power-up flag (six
+       flops and the two gate latches) are on the free clock; the crst count and the rest sit
+       behind clock gates. Estimated 2.8 uA at 46 fJ a flop a cycle.
+     - Open: the controller's idle and busy current from the flow's power report, with the flow
+       rows (pending).
+   * - 46
+     - From power-up at 10 pA, with reset released 20 us after en, a pixel at 3 or 4 times the
+       replica fires ON events in the wake interval and one at 1/3 or 1/4 fires OFF events: their
+       photoreceptors and the replica's settle with different time constants.
+     - serious for an imager
+     - A power-up count, POWERUP_CYCLES, used for the first release after rst_n. Its default,
+       50000 clocks (5 ms), covers five time constants of a pixel at 1/4 of 10 pA.
+     - column_dark at tt and 10 pA (pixels at 1/4, 1, 1 and 4): with the 5 ms count, no event
+       before the first step and no failed window; with the bench's 100 us count, row 63 fired
+       ON and row 0 OFF from 163 us on (design notes, Column bench). A run at tt only, not a row.

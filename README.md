@@ -1,10 +1,14 @@
-# Temporal-contrast pixel channel (SKY130)
+# Temporal-contrast pixel channel and column (SKY130)
 
-This IP is one pixel channel of an always-on, duty-cycled event imager. It reports an ON or OFF
-event when the light on its photodiode changes by about 10% in log terms, from 10 pA to 10 nA of
-photocurrent, and it wakes within a few microseconds so that the imager can sleep between frames.
-It is built on SKY130 1.8 V devices with the kit's MIM capacitors, and runs from 1.62 to 1.98 V
-over 0 to 70 C.
+This IP is a column of 64 pixels for an always-on, duty-cycled event imager, and the pixel channel
+it is built from. Each pixel reports an ON or OFF event when the light on its photodiode changes
+by about 10% in log terms, from 10 pA to 10 nA of photocurrent, and wakes within a few
+microseconds so that the imager can sleep between frames. The column reads its pixels' events
+through a four-phase handshake and a SystemVerilog controller, which hands out each event's row
+address and polarity on a valid/ready stream. It is built on SKY130 1.8 V devices with the kit's
+MIM capacitors, and runs from 1.62 to 1.98 V over 0 to 70 C.
+
+## The channel
 
 A feedback log photoreceptor drives two preamplifiers (A1, A2), whose output levels are held by
 a replica of the chain under two level loops. Each preamp is a weak-inversion PMOS input over two
@@ -26,6 +30,65 @@ driver's gate keeps its voltage through sleep.
                              │         └─OTA2─►DRV2  gate of a PMOS line driver (DRV) on its
                              └─OTA1─►DRV1            vldc line
 ```
+
+## The column
+
+A column holds 64 pixels (ip/pixel.spice: chan_core and its handshake) that share the two level
+straps, two wired-OR column lines (con_n and coff_n) and the column's acknowledge (cack) and
+reset (crst). One level control and one bias generator serve the whole column. Each row has a
+row interface beside the column, and a column interface and the controller sit at its foot.
+ip/column.spice is the netlist of the whole column (written by tools/column_netlist.py), and
+rtl/column_ctrl.sv the controller.
+
+```
+            vldc1, vldc2 straps ◄─────────────────── LEVEL CONTROL and BIAS (one a column)
+ pd[y] ──► PIXEL y = chan_core + handshake ── req_n[y] ──► ROW_IF y ── req_sense[y] ──► COLUMN_CTRL
+           (y = 0 … 63)                     ◄── ack[y] ───  (pull-up,  ◄── ack_in[y] ──  (rtl/, 10 MHz)
+                                                             sense, ack    any_n ──┐       synchronisers,
+                                            ── con_n ──►     driver) ──────────────┤       round robin,
+                                            ── coff_n ─►  COLUMN_IF: pull-ups,  ───┘       crst counts
+                                            ◄── cack ───  sense, cack and crst  ◄─► con, coff, any,
+                                            ◄── crst ───  drivers, biases              cack, crst
+                                                                       ev_valid, ev_addr[5:0], ev_pol ◄► ev_ready
+```
+
+A pixel that fires pulls its row's req_n low. The controller grants one requesting row by round
+robin and raises its ack, the pixel pulls con_n (ON) or coff_n (OFF), and the controller holds
+ev_addr and ev_pol with ev_valid until ev_ready, then raises cack. ack and cack together pull
+the pixel's refractory node low, which resets the pixel and releases its lines; the controller
+then lowers ack and cack and grants the next row only after cack has been low for a whole clock.
+The refractory node recharges through a starved PMOS and holds the pixel in reset for T_refr
+(about 5 us). crst, which every pixel ORs with ack·cack, is set directly by en low and released
+200 clocks after en rises, or POWERUP_CYCLES (default 50000, 5 ms) after the first en following
+rst_n, so that dim pixels settle after power-up.
+
+Ports of `column` (ip/column.spice):
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| pd0 … pd63, pd_rep | inout | the pixels' and the replica's photodiode cathodes |
+| en | in | enable of every pixel, the level control and the bias, active high |
+| ib_pr, ib_sf, ib_a1, ib_a2, ib_lc, ib_diff, ib_cmp | in | bias currents as for `channel` |
+| vbp_pu, vrefr | in | 100 nA each, drawn out of the pin: pull-up strength and refractory time |
+| vref, von, voff | in | as for `channel` |
+| req_sense0 … req_sense63 | out | each row's request to the controller, active low |
+| ack_in0 … ack_in63 | in | the controller's acknowledge of each row, active high |
+| con_sense, coff_sense, any_sense | out | column lines and any request, to the controller, active low |
+| cack_in, crst_in | in | the controller's column acknowledge and column reset, active high |
+
+Ports of `column_ctrl` (rtl/column_ctrl.sv, parameters N = 64, WAKE_CYCLES = 200,
+POWERUP_CYCLES = 50000):
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 10 MHz; may stop while en is low |
+| rst_n | in | asynchronous assert, released synchronously by its source |
+| en | in | the column's enable; crst follows it at once |
+| req_n[63:0], con_n, coff_n, any_n | in | from the line interface, asynchronous, active low |
+| ack[63:0], cack, crst | out | to the line interface, active high |
+| ev_valid, ev_addr[5:0], ev_pol | out | event: row and polarity (1 for ON), held until accepted |
+| ev_ready | in | the receiver accepts the event while ev_valid is high |
 
 ## Results
 
@@ -144,6 +207,21 @@ edge. doc/design_notes.rst gives the matching and each DRC, LVS and extraction f
   (1.5 uA for the level control). After power-up, allow about five
   photoreceptor time constants of the darkest pixel, Cm n UT / iph with Cm = 72 fF (about 50 us at
   0.25 nA), before the first reset release.
+
+- The column's power-up count, POWERUP_CYCLES, must cover five photoreceptor time constants of
+  the darkest pixel the column serves. With the default 5 ms the column started cleanly at 10 pA
+  with pixels at 1/4 and 4 times the replica (column_dark, tt); with 100 us, the same start gave
+  16 events in the wake interval (design notes, Column bench). The column bench uses 1000 clocks
+  (100 us), enough for its 1 nA and 10 nA backgrounds.
+- The refractory time follows the current drawn out of vrefr: about 5 us at 100 nA (4.5 to 6.0 us
+  over the corners). It limits how fast one pixel can report a growing change, and keeps its diff
+  settled before the next event.
+- The line interface's two 100 nA references flow in sleep too, and a waiting pixel's row
+  pull-up (2 uA) and the any_n pull-up (8 uA) conduct until it is served.
+- The controller's outputs reach the transistors 300 ns late in the column bench. That delay is
+  the bench's, so that the co-simulation never takes back a time point. ack and cack are delayed
+  alike, so their order holds, but each handshake waits for two delayed outputs, so the bench's
+  handshake figures read about 0.6 us above the circuit's own.
 
 ## Running it
 
