@@ -1,16 +1,14 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from icarus import BenchError, run  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ("failures", "events")
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def work_dir():
@@ -27,15 +25,6 @@ def sources():
     if missing or len(files) == 2:
         raise BenchError(f"missing sources: {', '.join(missing) or 'rtl/*.sv'}")
     return files
-
-
-def run(command, cwd):
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
-    sys.stdout.write(result.stdout)
-    sys.stderr.write(result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{command[0]} exited with {result.returncode}")
-    return result.stdout
 
 
 def figures(output):

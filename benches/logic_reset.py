@@ -2,9 +2,11 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from icarus import BenchError, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL_MODELS = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
@@ -66,10 +68,6 @@ endmodule
 """
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def rtl_sources():
     files = sorted((ROOT / "rtl").glob("*.sv"))
     if not files:
@@ -84,15 +82,6 @@ def netlist_sources(netlist):
     if missing:
         raise BenchError(f"missing {', '.join(missing)}")
     return ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"], models + [netlist]
-
-
-def run(command, cwd):
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
-    sys.stdout.write(result.stdout)
-    sys.stderr.write(result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{command[0]} exited with {result.returncode}")
-    return result.stdout
 
 
 def unknowns(name, defines, files, folder):

@@ -237,6 +237,9 @@ make function CORNER=tt      # the channel's main bench: the whole scenario at 1
 make local_range CORNER=tt   # the same with the pixel at 1/4 and 4 times the replica's 1 nA
 make global CORNER=tt        # pixel and replica step together (no row)
 make column_loops CORNER=tt  # both level loops with 64 pixels on the lines
+make column CORNER=tt        # the column bench: four live pixels, line interface and controller (at 1 nA and 10 nA at tt)
+make column-dark CORNER=tt   # the column from power-up at 10 pA with the controller's own count (no row)
+make handshake CORNER=tt     # one pixel's handshake through its row and column interfaces (no row)
 make logic                   # the column controller's self-checking bench (Icarus)
 make logic-reset             # unknown controller outputs after reset
 make cosim                   # the controller's .vvp files for the column's d_cosim bench
@@ -278,12 +281,13 @@ chan_core also brings pr, a1, a2 and diff out as test pins.
 
 | Path | Contents |
 |---|---|
-| ip/ | one SPICE subcircuit per block: photoreceptor, preamp, differencer, comparator, chan_core, lc_ota, level_ctrl, bias_gen, channel |
+| ip/ | one SPICE subcircuit per block: photoreceptor, preamp, differencer, comparator, chan_core, lc_ota, line_driver, level_ctrl, bias_gen, channel; handshake, pixel, row_if, column_if and column (written by tools/column_netlist.py) |
+| rtl/ | the column controller in SystemVerilog, one module a file |
 | layout/ | the Magic Tcl script that draws chan_core (chan_core.tcl), one file a block, and the drawing procedures (draw.tcl) |
-| benches/ | ngspice testbenches, the bench fixture, the Python that scores event records, and the model bench with its fits |
+| benches/ | ngspice testbenches, the bench fixture, the Python that scores event records, the model bench with its fits, and the controller's logic bench, reset test and co-simulation wrapper |
 | signoff/ | the sign-off configurations (the channel at the locked corners, the drawn core on its own, and two crossed corners), the locked limits and the pending list |
 | model/ | the Verilog-A model (channel_model.va) and the subcircuit that wires its blocks as the channel |
-| tools/ | generators of the operating-point table, the threshold sweep, the datasheet's table and plots, and the layout picture |
+| tools/ | generators of the operating-point table, the threshold sweep, the datasheet's table and plots, the layout picture and the column's netlist |
 | tests/ | pytest tests of the measurement code; tests/cases holds their input files |
 | doc/ | datasheet, design review, design notes, operating-point table, threshold sweep, plots |
 
