@@ -1110,3 +1110,205 @@ events differ, the ON figure comes first.
 Every run printed sequence_errors = 0 and events = 2. i_if_sleep_na equals i_if_idle_na to
 within 0.01 nA. The pedestal after the crst release reads -0.9 to -1.4 mV except at ff_cold,
 where it reads -4.2 mV (20 us after a release 25 us after wake).
+
+Column bench
+------------
+
+benches/column.sp runs the column from power-up with four live pixels, rows 0, 21, 42 and 63,
+at 1/4, 1, 1 and 4 times the replica's light. Each is ip/pixel.spice (the extracted chan_core
+with the schematic handshake) with its own row_if. benches/column_bench.inc adds column_if, the
+level control and the bias generator, and stands the other 60 pixels in as one photoreceptor lit
+at the background that drives A1 and A2 groups of 20 pixels at three strap nodes, as in
+column_loops. The straps are 68 Ohm and 0.5 pF over the column in three segments of 21 rows.
+Each column line carries 1 pF and each row line 0.2 pF.
+
+The controller's RTL runs in Icarus through d_cosim. benches/column_cosim.sv wraps it with the
+four live rows at their addresses and every other req_n high, a 10 MHz clock that stops while en
+is low, a reset for the first microsecond, and a receiver that raises ev_ready two clocks after
+ev_valid and writes each accepted event to events.txt. adc_bridges at half the supply carry
+req_sense, any_sense, con_sense, coff_sense and en to it, and dac_bridges with 2 ns edges drive
+the inputs of the row and column drivers, so every line is driven by transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Scenario
+   * - 0 to 10 us
+     - supply ramps with en low and the clock stopped
+   * - 20 us
+     - en rises, crst holds for the bench's power-up count of 1000 clocks
+   * - 200 us
+     - rows 0, 21, 42 and 63 in turn, each alone: light x1.2, x0.8, x1.05, x0.95, 30 us a window
+   * - 680 us
+     - rows 21 and 42 together, x1.2 and x0.8
+   * - 710 us
+     - all four rows x1.2
+   * - 740 us
+     - row 21's light rises threefold in 30 us (window of 100 us)
+   * - 840 us
+     - en low for 60 us, clock stopped
+   * - 900 us
+     - wake, 90 us with no step
+   * - 990 us
+     - row 42 x0.8, end at 1020 us
+
+benches/column_score.py opens a window at each edge of en and where each light change starts. A
+window in which a pixel's light changed by 10% or more needs an event of that row with the
+matching polarity and none of the other; an event from any other row fails it, and a window
+with no such change needs no event. errors counts failed windows. The script also prints
+lost_requests (falls of a row's req_n with no event of that row), the longest time a row's ack
+is high (handshake_max_us), the longest wait from req_n falling to ack falling
+(request_wait_max_us) and the shortest time between two events of one row. The deck prints the
+bench's supply current awake (160 to 195 us) and asleep (870 to 899 us) and its time points.
+
+Co-simulation
+~~~~~~~~~~~~~
+
+* The first d_cosim deck, a toy with a clock inside Icarus, printed "Error: time reversal ... in
+  Icarus Shim VPI", and signoff voids a run on any ngspice error. d_cosim runs Icarus up to each
+  accepted time point. When the controller's output falls inside a step longer than the model's
+  delay, d_cosim cuts the step back to that output, and ngspice's retry can land before it.
+  The decks now keep every analog step shorter than the delay (0.29 us against 300 ns in the
+  column bench, 0.95 us against 1 us in the dark start). No run has printed the error since.
+* adc_bridge gives an unknown output between in_low and in_high, which turned the RTL's
+  counters to x in a toy run. Both thresholds now sit at half the supply.
+* In a d_cosim port list the first node is the vector's most significant bit.
+* Each handshake waits for two of the controller's delayed outputs (ack, then cack), so the
+  bench's handshake figures include about twice the delay: handshake_max_us read 1.40 us with
+  200 ns of delay and 1.60 us with 300 ns at tt and 10 nA. The column's own cycle is about
+  1.0 us. ack and cack are delayed alike, so their order is kept.
+
+Time points and run time
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 300 us slice at tt and 10 nA (power-up, wake and two events) was counted first. The
+clock inside Icarus forces no analog time point. In quiet stretches the count follows the
+maximum step (5.3 points a microsecond at 0.19 us, 265 in a 50 us slice). Each event with its
+handshake took about 3,700 points with the channel's tolerances (reltol 1e-4, chgtol 1e-18), and
+the slice took 464 s, 42 ms a point. With reltol 1e-3 and chgtol 1e-15 it took 3,044 points and
+151 s, and with KLU as well 3,027 points and 95 s, about 520 points an event. Events and
+handshake times agreed within 2%. Gear integration took more points (3,107 against 2,129 at a
+0.49 us step). The column decks therefore set ``reltol=1e-3 chgtol=1e-15 klu`` for themselves.
+KLU gave the single channel's step bench nothing (83 s against 84 s), and the other benches keep
+the configuration's options.
+
+The column's six runs (tt at 1 nA and 10 nA, the other corners at 10 nA) each took 13,900 to
+14,400 time points and 8.9 to 12.2 minutes (ss_cold the longest) in the clean-clone CI run at
+commit 64c9bfa, 57.6 minutes in all, on a machine running eight simulations at once. The
+ss_cold run is over the plan's 10 minutes for one run. Its figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, background
+     - errors
+     - events
+     - lost requests
+     - handshake_max_us
+     - request_wait_max_us
+     - event_spacing_min_us
+     - supply awake, asleep (uA)
+   * - tt, 1 nA
+     - 0
+     - 18
+     - 0
+     - 1.60
+     - 4.07
+     - 12.6
+     - 25.9, 4.14
+   * - tt, 10 nA
+     - 0
+     - 18
+     - 0
+     - 1.60
+     - 7.45
+     - 12.4
+     - 26.0, 4.25
+   * - ss_cold, 10 nA
+     - 0
+     - 18
+     - 0
+     - 1.60
+     - 5.49
+     - 12.6
+     - 24.8, 4.14
+   * - ss_hot, 10 nA
+     - 0
+     - 18
+     - 0
+     - 1.60
+     - 5.59
+     - 11.8
+     - 26.3, 4.19
+   * - ff_cold, 10 nA
+     - 0
+     - 17
+     - 0
+     - 1.60
+     - 7.35
+     - 13.6
+     - 26.1, 4.32
+   * - ff_hot, 10 nA
+     - 0
+     - 18
+     - 0
+     - 1.60
+     - 7.55
+     - 13.4
+     - 26.3, 4.41
+
+At ff_cold the threefold rise gave two events, elsewhere three. The longest wait is a row served
+fourth in the window where all four pixels fire. The supply figures are the bench's, not the
+column's: they hold four live pixels, the stand-in's photoreceptor and its 60 pixels' preamps
+(but not their differencers and comparators), the level control, the bias generator, the line
+interface with its two 100 nA references, and the bench's own bias sources.
+
+CI time
+~~~~~~~
+
+Adding the column's runs took the clean-clone ``bash .ci/run`` from 32.6 minutes to 46.7 minutes
+(2,799 s wall, 308 CPU-minutes, at commit 5e5ba94). Two bench changes brought it back:
+
+* The step bench's quiet stretch before the step was 2 ms at 0.2 us steps, 27,800 time points a
+  run at 10 pA. It is now 0.3 ms at 1 us steps, 4,300 to 7,900 points. The channel starts from
+  its operating point with en high, so only diff settles before the step, and the 2 ms window
+  after the step is unchanged. At tt the figures moved by at most 0.2 us of latency and 0.01 mV
+  of pedestal (213.15, 5.844 and 3.143 us at 0.2 us steps against 213.34, 5.845 and 3.142 us).
+  drift_mv now covers 282 us (0.0007 to 0.0013 mV at tt).
+* The function scenario (function, local_range and function_mismatch) runs at 1 us steps instead
+  of 0.5 us. Its rows were met at tt on every background and sample in a run made while changing
+  it.
+
+In the clean-clone run at commit 64c9bfa, ``bash .ci/run`` took 33.6 minutes (2,016 s wall, 216
+CPU-minutes), still over the 30-minute aim. The channel's rows took 24.9 minutes and its planted
+faults 7.1 minutes. The runs added up to these minutes, eight at a time: column 57.6, threshold
+39.0 (60 runs), step 38.9 (60 runs), function 19.7 (17 runs), local_range 11.4, gain 7.5, and
+under 4 for each of the rest. The faults' long pole is the model bench, which c2_two_units_model
+reruns at every corner, about seven minutes a corner.
+
+Failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~
+
+* A threefold step at 1 nA and 10 nA fired once. The photoreceptor settles within the latency,
+  so the reset takes in the whole change and nothing is left to report. The bench now raises the
+  light threefold in 30 us, faster than the refractory time lets the pixel report: 3 events
+  12.4 us apart at tt and 10 nA.
+* The first dark start stepped the pixel at 4 times the replica by x0.8 and then x1.2 and missed
+  the second window's ON event. At 10 pA its OFF event came 63 us after the step, when the
+  photoreceptor had made only about half of the change, so the reset stored a level about 12%
+  above the final one. The x1.2 step then moved diff by only about 6% from it. That is the
+  pixel's proper behaviour. The dark start now steps x1.2 and then x0.8, as the function
+  scenario does.
+
+Power-up at 10 pA
+~~~~~~~~~~~~~~~~~
+
+benches/column_dark.sp starts the column at tt and 10 pA with the pixels at 1/4, 1, 1 and 4
+times the replica and the controller's own power-up count of 5 ms, then steps rows 0 and 63 by
+x1.2 and x0.8, 2 ms a window (``make column-dark``). In its run with the deck as committed at
+ada2783, no event came before the first step, both windows were met (four events), and it took
+418 s for 12,975 time points. A scratch copy of the deck with the bench's 100 us count gave 16 events in the wake interval (6 ON
+from row 63 from 163 us on, 10 OFF from row 0), and row 0 then missed both windows while it
+was still settling: 3 failed windows, one lost request, 1,080 s. This is finding 24's failing
+case, and the power-up count closes it. It is a run at one corner, not a row.

@@ -473,7 +473,8 @@ notes (Column controller, Handshake and line interface, Column bench).
        a failure: 0 in 1731 events; a scratch copy that grants on the edge that lowers cack gave
        1063 failures. The handshake bench gives cack_fall_ns and cack_trip_v at every corner. The
        column bench's four-pixel window reports all four pixels with no lost request at every
-       corner (column_function_typical and column_function_corners, met).
+       corner (column_function_typical and column_function_corners, met in the clean-clone run at commit
+       64c9bfa).
    * - 43
      - crst followed en through a synchroniser, but the clock stops in sleep, so crst was never
        set and chan_core's hold lifted at en's edge; every pixel fired at wake.
@@ -484,7 +485,8 @@ notes (Column controller, Handshake and line interface, Column bench).
      - The logic bench's sleep case (40 sleeps, 28 in mid-handshake, crst high within 1 ns of en
        falling); the handshake bench (rst held high by en low and by crst at every corner); the
        column scenario's 60 us sleep with the clock stopped and its quiet window after the wake
-       (column_function_typical and column_function_corners, met).
+       (column_function_typical and column_function_corners, met in the clean-clone run at commit
+       64c9bfa).
    * - 44
      - A 10 MHz clock as an analog source gives about 220,000 time points a millisecond, and the
        column's six runs would add 50 to 180 CPU-minutes to CI.

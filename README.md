@@ -94,16 +94,17 @@ POWERUP_CYCLES = 50000):
 
 Figures from ngspice, worst case over the five corners of the specification (tt, ss and ff at
 0 C and 70 C), from `signoff run` on signoff/channel.toml, signoff/crossed.toml and
-signoff/chan_core.toml in `bash .ci/run` on a clean clone at commit e431bfa. chan_core is
+signoff/chan_core.toml in `bash .ci/run` on a clean clone at commit 64c9bfa. chan_core is
 drawn (layout/, `make layout`) and every bench that holds it simulates its extracted netlist
-(capacitance only, from Magic); the level control, bias generator and bench fixture stay
-schematic, which is why signoff's own table says "met on the schematic" for these rows. The loop
+(capacitance only, from Magic); the level control, bias generator, handshake, line interface
+and bench fixture stay schematic, which is why signoff's own table says "met on the schematic"
+for these rows. The column's controller runs as RTL in Icarus. The loop
 and noise benches break loops inside the blocks, so they simulate the blocks' schematics with
 the extracted core's node capacitances (benches/blocks.inc); the From column says which.
 
 | Row | Limit | Worst | At | From |
 |---|---|---|---|---|
-| step_latency (20% step gives its event) | at most 2000 us | 307.6 us | ss_cold, 10 pA, 1.2 | extracted core |
+| step_latency (20% step gives its event) | at most 2000 us | 307.9 us | ss_cold, 10 pA, 1.2 | extracted core |
 | step_polarity (events of the other polarity) | 0 | 0 | every corner and background | extracted core |
 | step_small (events after a 5% step) | 0 | 0 | every corner and background | extracted core |
 | gain (pr to diff) | 27 to 33 dB | 29.76 to 31.89 dB | ff_cold, 10 pA / ff_hot, 10 nA | extracted core |
@@ -113,7 +114,7 @@ the extracted core's node capacitances (benches/blocks.inc); the From column say
 | wake_quiet (events after reset release) | 0 | 0 | every corner | extracted core |
 | wake_settle_fast (stretch) | at most 5 us | 3.13 us | ss_hot | extracted core |
 | threshold_sigma (ON threshold, 30 samples) | at most 3% | 0.45% | tt | extracted core |
-| supply_current (awake at 1 nA, bench currents included) | at most 25 uA | 5.92 uA | tt | extracted core |
+| supply_current (awake at 1 nA, bench currents included) | at most 25 uA | 5.91 uA | tt | extracted core |
 | photoreceptor_phase_margin | at least 45 deg | 68.0 deg | ff_cold, 10 nA | blocks |
 | level1_phase_margin | at least 45 deg | 89.7 deg | ff_hot, 10 nA | blocks |
 | level2_phase_margin | at least 45 deg | 93.5 deg | ff_hot, 10 nA | blocks |
@@ -132,26 +133,38 @@ the extracted core's node capacitances (benches/blocks.inc); the From column say
 | noise_margin (project row: 5% step to threshold, in rms noise) | at least 5 | **2.53, unmet** | ff_hot, 1 nA | blocks |
 | model_chain_gain (project row: the model's own gain, pr to diff) | 27 to 33 dB | 29.72 to 31.95 dB | ff_cold / ff_hot | model |
 | gain_crossed (fs at 1.62 V, 0 C and 70 C, 10 pA) | 27 to 33 dB | 27.87 dB | fs_cold_lv | extracted core |
-| step rows at the same crossings, 10 pA | as the step rows | 429.0 us, 0, 0 | fs_cold_lv | extracted core |
+| step rows at the same crossings, 10 pA | as the step rows | 429.8 us, 0, 0 | fs_cold_lv | extracted core |
 | wake_settle of chan_core alone (signoff/chan_core.toml) | at most 20 us | 3.19 us | ss_hot | extracted core |
+| column_function_typical (failed windows, column from power-up, 1 nA and 10 nA) | 0 | 0 | tt | extracted core, schematic handshake and line interface, RTL |
+| column_function_corners (failed windows, column from power-up, 10 nA) | 0 | 0 | every corner | extracted core, schematic handshake and line interface, RTL |
+| logic_bench (the controller's self-checking bench, 1731 events) | 0 failures | 0 | no corner | RTL |
+| logic_reset (unknown outputs after reset, idle inputs) | 0 | 0 | no corner | RTL only; the flow's netlist is not built yet |
 
-The column's controller meets logic_bench and logic_reset (doc/design_notes.rst, Column
-controller), and its planted fault, a stuck round-robin pointer, is caught by logic_bench. The
-column's other rows (column_function_typical and column_function_corners and the flow's slack and
-violation rows) are not built yet and stand in `signoff/pending`, with the column's blocks.
+The column bench (benches/column.sp) runs four live pixels at 1/4, 1, 1 and 4 times the replica
+with their handshake, row and column interfaces, the level control and a stand-in for the other
+60 pixels, with the controller's RTL in Icarus through d_cosim. In every run it reported every
+pixel that stepped by 20%, and nothing else, with no lost request. One event's handshake held ack
+high 1.60 us in the bench, of which about 0.6 us is the bench's bridge delay, and a row served
+fourth in a window where all four pixels fired waited 7.55 us at most (ff_hot). From power-up at
+10 pA with the controller's own 5 ms count the column also started cleanly (column_dark, tt, a
+run in doc/design_notes.rst, Column bench). The planted controller fault, a stuck round-robin
+pointer, is caught by logic_bench. The controller has not been through the flow yet, so the
+flow's slack and violation rows stand in `signoff/pending`.
 
-Every row of the channel's specification is met. The project's own noise row is unmet at the hot
-corners and stands in `signoff/pending` with the column's rows, so signoff/channel.toml ends in
-SIGNOFF OPEN; signoff/chan_core.toml (DRC in KLayout's deck and Magic's full rules, LVS,
+Every row of the specification is met but the flow's five. The project's own noise row is unmet
+at the hot corners and stands in `signoff/pending` with the flow's rows, so signoff/channel.toml
+ends in SIGNOFF OPEN; signoff/chan_core.toml (DRC in KLayout's deck and Magic's full rules, LVS,
 extraction, the wake row on chan_core alone and the layout fault) and signoff/crossed.toml end in
 SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off. The planted faults are caught: C2 of
 two units (drawn in the layout and the schematic) by the gain row and by the model's own gain,
-swapped level OTA inputs by level_a1, and an open C1 unit in the layout by LVS. A whole
-`bash .ci/run` took 32.6 minutes on 8 cores (219 CPU-minutes) on a clean clone at commit 3922c3d,
-which differs from e431bfa in documents only, over the 30-minute aim; the ff_cold threshold row's
-30 samples add about 5 minutes.
+swapped level OTA inputs by level_a1, a stuck round-robin pointer in the controller by
+logic_bench, and an open C1 unit in the layout by LVS. A whole
+`bash .ci/run` took 33.6 minutes on 8 cores (216 CPU-minutes) on a clean clone at commit 64c9bfa,
+over the 30-minute aim; the column's six runs take 58 of those CPU-minutes (design notes, CI
+time).
 
-The datasheet, doc/datasheet.rst, gives every figure as minimum, typical and maximum over the
+The datasheet, doc/datasheet.rst, covers the channel, from the runs at commit e431bfa that it
+names; the column is not in it yet. It gives every figure as minimum, typical and maximum over the
 corners with its conditions and source: latency, gain, levels, wake, thresholds, supply current
 awake and asleep, noise, local range, a change of the whole scene and area, with the main curves.
 
