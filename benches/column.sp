@@ -60,7 +60,7 @@ Vstim_col stim_col 0 {kcol*iph}
 .csparam asleep_to={t_wake-1u}
 
 * Looser tolerances than the channel's benches, and KLU, cut the time points of each handshake
-* fivefold and the time of each point by a third. The events and handshake times of a 300 us slice
+* about sevenfold and the time of each point by a third. The events and handshake times of a 300 us slice
 * at tt agree with the channel's tolerances within 2%.
 .options reltol=1e-3 chgtol=1e-15 klu
 .tran 0.29u {t_end} 0 0.29u

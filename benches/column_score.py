@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -9,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from score import waves_path  # noqa: E402
 
 LIVE_ROWS = (0, 21, 42, 63)
 ROW_COUNT = 64
@@ -214,14 +214,6 @@ def column_figures(waves, events, rows, vdd):
     return figures
 
 
-def run_path(name):
-    path = Path(name)
-    # signoff starts post scripts in the project's root while the deck writes in its run folder
-    if not path.is_absolute() and not path.exists() and os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / path
-    return path
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="column_score.py")
     parser.add_argument("waves")
@@ -236,8 +228,8 @@ def main(arguments=None):
         parser.error("--rows takes comma-separated integers")
 
     try:
-        waves = measure.read_waves(run_path(options.waves))
-        events = read_events(run_path(options.events))
+        waves = measure.read_waves(waves_path(options.waves))
+        events = read_events(waves_path(options.events))
         names = ["v(en)"] + [f"v({kind}{index})" for kind in ("stim", "req_n", "ack") for index in range(len(rows))]
         missing = [name for name in names if name not in waves]
         if missing:

@@ -1176,8 +1176,8 @@ Co-simulation
 * In a d_cosim port list the first node is the vector's most significant bit.
 * Each handshake waits for two of the controller's delayed outputs (ack, then cack), so the
   bench's handshake figures include about twice the delay: handshake_max_us read 1.40 us with
-  200 ns of delay and 1.60 us with 300 ns at tt and 10 nA. The column's own cycle is about
-  1.0 us. ack and cack are delayed alike, so their order is kept.
+  200 ns of delay and 1.60 us with 300 ns at tt and 10 nA. Extrapolated to no delay, the
+  column's own cycle would be about 1.0 us; no run was made without the delay. ack and cack are delayed alike, so their order is kept.
 
 Time points and run time
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -144,7 +144,8 @@ The column bench (benches/column.sp) runs four live pixels at 1/4, 1, 1 and 4 ti
 with their handshake, row and column interfaces, the level control and a stand-in for the other
 60 pixels, with the controller's RTL in Icarus through d_cosim. In every run it reported every
 pixel that stepped by 20%, and nothing else, with no lost request. One event's handshake held ack
-high 1.60 us in the bench, of which about 0.6 us is the bench's bridge delay, and a row served
+high 1.60 us in the bench, of which about 0.6 us is the bench's bridge delay (estimated from runs
+with 200 and 300 ns of delay), and a row served
 fourth in a window where all four pixels fired waited 7.55 us at most (ff_hot). From power-up at
 10 pA with the controller's own 5 ms count the column also started cleanly (column_dark, tt, a
 run in doc/design_notes.rst, Column bench). The planted controller fault, a stuck round-robin
@@ -160,8 +161,8 @@ two units (drawn in the layout and the schematic) by the gain row and by the mod
 swapped level OTA inputs by level_a1, a stuck round-robin pointer in the controller by
 logic_bench, and an open C1 unit in the layout by LVS. A whole
 `bash .ci/run` took 33.6 minutes on 8 cores (216 CPU-minutes) on a clean clone at commit 64c9bfa,
-over the 30-minute aim; the column's six runs take 58 of those CPU-minutes (design notes, CI
-time).
+over the 30-minute aim; the column's six runs took 58 of its 216 minutes of run time, eight runs
+at a time (design notes, CI time).
 
 The datasheet, doc/datasheet.rst, covers the channel, from the runs at commit e431bfa that it
 names; the column is not in it yet. It gives every figure as minimum, typical and maximum over the
