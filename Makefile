@@ -12,7 +12,7 @@ pytest:
 # BUILT INPUTS
 # Every bench simulates the extracted core and every run loads the model, so each target that
 # runs signoff depends on both files. They are redrawn or recompiled only when their sources change.
-LAYOUT := build/layout/chan_core.mag
+LAYOUT := build/layout/pixel_slice.mag
 MODEL := build/model/channel_model.osdi
 VVP := build/logic/column_cosim.vvp build/logic/column_cosim_dark.vvp
 
@@ -22,21 +22,25 @@ VVP := build/logic/column_cosim.vvp build/logic/column_cosim_dark.vvp
 layout: $(LAYOUT)
 model: $(MODEL)
 
-# chan_core drawn from the kit's generators into build/layout (mag, gds and the device cells)
+# chan_core, the pixel tile and the slice of four drawn from the kit's generators into
+# build/layout (mag, gds and the device cells)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 $(LAYOUT): $(wildcard layout/*.tcl)
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/chan_core.tcl </dev/null >magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
-	@test -s build/layout/chan_core.gds || { echo "layout: no chan_core.gds written" >&2; exit 1; }
+	cd build/layout && $(MAGIC) ../../layout/pixel.tcl </dev/null >magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	@for cell in chan_core pixel pixel_slice; do \
+	  test -s build/layout/$$cell.gds || { echo "layout: no $$cell.gds written" >&2; exit 1; }; \
+	done
 
 # the Verilog-A model, which every run loads through [spice] osdi
 $(MODEL): $(wildcard model/*.va)
 	mkdir -p build/model
 	openvaf model/channel_model.va -o $@
 
-# the layout picture in doc/, from the built GDS
+# the layout pictures in doc/, from the built GDS
 layout-png: $(LAYOUT)
-	$(PYTHON_EXE) tools/layout_png.py build/layout/chan_core.gds doc/chan_core_layout.png
+	$(PYTHON_EXE) tools/layout_png.py build/layout/pixel.gds doc/pixel_layout.png
+	$(PYTHON_EXE) tools/layout_png.py build/layout/pixel_slice.gds doc/pixel_slice_layout.png
 
 # every configuration; a run that ends in FAIL or ERROR exits non-zero
 signoff: $(LAYOUT) $(MODEL) $(VVP)

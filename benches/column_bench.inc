@@ -1,7 +1,9 @@
 * COLUMN UNDER TEST
-* Rows 0, 21, 42 and 63 are live pixels. The other 60 stand in on the level lines and as load on
-* the column lines. The level straps run from the level control at row 0 to row 63.
+* Rows 60 to 63 are live pixels, the drawn slice of four tiles at the far end of the level
+* straps. The other 60 stand in on the level lines and as load on the column lines. The level
+* straps run from the level control at row 0 to row 63.
 .include ip/pixel.spice
+.include ip/pixel_slice.spice
 .include ip/level_ctrl.spice
 .include benches/stand_in.inc
 .include benches/bias_sources.inc
@@ -27,14 +29,8 @@ Cpd_rep pd_rep 0 60f
 Cpd_col pd_col 0 60f
 
 * LIVE PIXELS
-Xpix0 pd0 en ack0 cack crst vrefr req_n0 con_n coff_n ib_pr ib_sf vldc1 vldc2 ib_diff ib_cmp vref von voff vdd 0
-+ on0 off0 rst0 pr0 a1_0 a2_0 diff0 pixel
-Xpix1 pd1 en ack1 cack crst vrefr req_n1 con_n coff_n ib_pr ib_sf strap1_21 strap2_21 ib_diff ib_cmp vref von voff vdd 0
-+ on1 off1 rst1 pr1 a1_1 a2_1 diff1 pixel
-Xpix2 pd2 en ack2 cack crst vrefr req_n2 con_n coff_n ib_pr ib_sf strap1_42 strap2_42 ib_diff ib_cmp vref von voff vdd 0
-+ on2 off2 rst2 pr2 a1_2 a2_2 diff2 pixel
-Xpix3 pd3 en ack3 cack crst vrefr req_n3 con_n coff_n ib_pr ib_sf strap1_63 strap2_63 ib_diff ib_cmp vref von voff vdd 0
-+ on3 off3 rst3 pr3 a1_3 a2_3 diff3 pixel
+Xslice pd0 pd1 pd2 pd3 ack0 ack1 ack2 ack3 req_n0 req_n1 req_n2 req_n3 en cack crst vrefr con_n coff_n
++ ib_pr ib_sf strap1_63 strap2_63 ib_diff ib_cmp vref von voff vdd 0 pixel_slice
 
 * STAND-IN FOR THE OTHER 60 PIXELS
 * One photoreceptor lit at kcol times the replica drives A1 and A2 groups of 20 pixels at each
@@ -52,13 +48,13 @@ Cw_a1_col2 a1_col2 0 {20*40f}
 Cw_a1_col3 a1_col3 0 {20*40f}
 
 * LEVEL STRAPS
-* Metal3, 3 um wide, 68 Ohm and about 0.5 pF over the column, in three segments of 21 rows.
-Rs1_21 vldc1 strap1_21 22.3
-Rs1_42 strap1_21 strap1_42 22.3
-Rs1_63 strap1_42 strap1_63 22.3
-Rs2_21 vldc2 strap2_21 22.3
-Rs2_42 strap2_21 strap2_42 22.3
-Rs2_63 strap2_42 strap2_63 22.3
+* Metal4, 3 um wide, 71 Ohm and about 0.5 pF over 64 tiles of 71.0 um, in three segments of 21 rows.
+Rs1_21 vldc1 strap1_21 23.7
+Rs1_42 strap1_21 strap1_42 23.7
+Rs1_63 strap1_42 strap1_63 23.7
+Rs2_21 vldc2 strap2_21 23.7
+Rs2_42 strap2_21 strap2_42 23.7
+Rs2_63 strap2_42 strap2_63 23.7
 Cs1_21 strap1_21 0 167f
 Cs1_42 strap1_42 0 167f
 Cs1_63 strap1_63 0 167f
@@ -80,7 +76,8 @@ Iib_pu vbp_pu 0 100n
 Iib_refr vrefr 0 100n
 
 * COLUMN AND ROW WIRE
-* A column line runs 64 tiles of 67.5 um past 64 pixels' junctions and gates, about 1 pF. A row
+* A column line runs 64 tiles of 71.0 um past 64 pixels' junctions and gates, about 1 pF, of
+* which the extracted slice carries four tiles. A row
 * line runs to its interface beside the column.
 Cw_con con_n 0 1p
 Cw_coff coff_n 0 1p

@@ -7,7 +7,7 @@ module column_cosim (
 );
 
   localparam int N = 64;
-  localparam int SPACING = (N - 1) / 3; // live rows 0, 21, 42 and 63
+  localparam int FIRST = N - 4;          // live rows 60 to 63, the slice at the far end
 
   logic clk, rst_n, en, con_n, coff_n, any_n, started;
   logic [N-1:0] req_n, ack;
@@ -19,10 +19,10 @@ module column_cosim (
   always_comb begin
     req_n = '1;
     for (int live = 0; live < 4; live++)
-      req_n[live * SPACING] = in[4 + live];
+      req_n[FIRST + live] = in[4 + live];
   end
 
-  assign out = {ev_valid, crst, cack, ack[3 * SPACING], ack[2 * SPACING], ack[SPACING], ack[0]};
+  assign out = {ev_valid, crst, cack, ack[FIRST + 3], ack[FIRST + 2], ack[FIRST + 1], ack[FIRST]};
 
   // CONTROLLER
 `ifdef POWERUP_CYCLES

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from score import waves_path  # noqa: E402
 
-LIVE_ROWS = (0, 21, 42, 63)
+LIVE_ROWS = (60, 61, 62, 63)
 ROW_COUNT = 64
 STEP_GROUPING = 1e-6  # steps of several pixels this close open one window
 

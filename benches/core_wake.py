@@ -1,11 +1,13 @@
-"""Wake of chan_core alone, on its extracted netlist, at one corner.
+"""Wake of the pixel tile alone, on its extracted netlist, at one corner.
 
-signoff runs this as a command bench (cell chan_core) with SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR and SIGNOFF_VDD set. chan_core takes its bias as voltages, so a first operating
-point of the whole channel (schematic bias generator and level control around the extracted
-core) gives each bias pin's voltage awake and asleep. The judged run then holds chan_core
-alone, its bias pins driven through 10 kOhm between those two voltages at each en edge, and goes
-through the wake bench's sequence. It prints settle_us and events as the wake bench does.
+signoff runs this as a command bench (cell pixel) with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR and SIGNOFF_VDD set. The tile takes its bias as voltages, so a first operating point
+of the tile with the schematic bias generator, level control and column interface gives each
+bias pin's voltage awake and asleep. The judged run then holds the tile alone, its bias pins
+driven through 10 kOhm between those two voltages at each en edge, and goes through the wake
+bench's sequence with the column's reset: crst stays high from sleep until 20 us after en, and
+the tile's own refractory node then releases rst. It prints settle_us and events as the wake
+bench does.
 """
 import re
 import sys
@@ -15,8 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import score  # noqa: E402
 from ngspice_batch import SimulationError, command_environment, simulate  # noqa: E402
 
-BIAS_PINS = {"vbp_pr": "ib_pr", "vbn_sf": "ib_sf", "vldc1": "xdut.vldc1", "vldc2": "xdut.vldc2",
-             "vbp_diff": "ib_diff", "vbp_cmp": "ib_cmp"}
+BIAS_PINS = {"vbp_pr": "ib_pr", "vbn_sf": "ib_sf", "vldc1": "vldc1", "vldc2": "vldc2",
+             "vbp_diff": "ib_diff", "vbp_cmp": "ib_cmp", "vrefr": "vrefr"}
 T_SLEEP = 5e-6
 T_WAKE = 405e-6
 T_RELEASE = 425e-6
@@ -63,7 +65,7 @@ def operating_point_deck(root, header, netlist, vdd):
         for pin, node in BIAS_PINS.items():
             prints.append(f"echo {pin}_{state} = $&v({node})")
     control = "\n".join(line for line in prints if line)
-    return f"""operating point of the channel, awake and asleep, for chan_core's bias pins
+    return f"""operating point of the tile, awake and asleep, for its bias pins
 .include {header}
 .include {netlist}
 .include {root}/ip/photoreceptor.spice
@@ -72,16 +74,20 @@ def operating_point_deck(root, header, netlist, vdd):
 .include {root}/ip/line_driver.spice
 .include {root}/ip/bias_gen.spice
 .include {root}/ip/level_ctrl.spice
-.include {root}/ip/channel.spice
+.include {root}/ip/column_if.spice
 .param vdd={vdd}
 Vdd vdd 0 {{vdd}}
 Vstim stim 0 1e-9
 Vstim_rep stim_rep 0 1e-9
 Ven en 0 {{vdd}}
-Vrst rst 0 {{vdd}}
-Xdut pd pd_rep en rst on off ib_pr ib_sf ib_a1 ib_a2 ib_lc ib_diff ib_cmp vref von voff vdd 0 channel
-Con on 0 10f
-Coff off 0 10f
+Xlevel pd_rep vldc1 vldc2 ib_a1 ib_a2 ib_pr ib_sf ib_lc en en_b vdd 0 level_ctrl
+Xbias en en_b ib_pr ib_sf ib_a1 ib_a2 ib_lc ib_diff ib_cmp vdd 0 bias_gen
+Xcol con_n coff_n any_n con_sense coff_sense any_sense 0 cack 0 crst vbp_pu vrefr vdd 0 column_if
+Iib_pu vbp_pu 0 100n
+Iib_refr vrefr 0 100n
+Xdut pd en 0 cack crst vrefr req_n con_n coff_n ib_pr ib_sf vldc1 vldc2 ib_diff ib_cmp vref von voff vdd 0
++ on off rst pr a1 a2 diff pixel
+Rreq req_n vdd 100k
 .include {root}/benches/sources.inc
 .control
 {control}
@@ -97,7 +103,7 @@ def wake_deck(header, netlist, vdd, points):
         sources.append(f"V{pin} {pin}_src 0 pwl(0 {awake} {T_SLEEP} {awake} {T_SLEEP + 5e-9} {asleep} "
                        f"{T_WAKE} {asleep} {T_WAKE + 5e-9} {awake})")
         sources.append(f"R{pin} {pin}_src {pin} 10k")
-    return f"""core wake: chan_core alone, enable at 1 nA after 400 us of sleep, reset released 20 us later
+    return f"""core wake: the pixel tile alone, enable at 1 nA after 400 us of sleep, crst released 20 us later
 .include {header}
 .include {netlist}
 .param vdd={vdd}
@@ -114,11 +120,15 @@ Voff_src voff_src 0 0.705
 Roff voff_src voff 10k
 Ven en_src 0 pwl(0 {{vdd}} {T_SLEEP} {{vdd}} {T_SLEEP + 5e-9} 0 {T_WAKE} 0 {T_WAKE + 5e-9} {{vdd}})
 Ren en_src en 1k
-Vrst rst_src 0 pwl(0 {{vdd}} {T_RELEASE} {{vdd}} {T_RELEASE + 5e-9} 0)
-Rrst rst_src rst 1k
-Xdut pd en rst on off vbp_pr vbn_sf vldc1 vldc2 vbp_diff vbp_cmp vref von voff pr a1 a2 diff vdd 0 chan_core
-Con on 0 10f
-Coff off 0 10f
+Vcrst crst_src 0 pwl(0 {{vdd}} {T_RELEASE} {{vdd}} {T_RELEASE + 5e-9} 0)
+Rcrst crst_src crst 1k
+Rack ack 0 1k
+Rcack cack 0 1k
+Rreq req_n vdd 100k
+Rcon con_n vdd 100k
+Rcoff coff_n vdd 100k
+Xdut pd en ack cack crst vrefr req_n con_n coff_n vbp_pr vbn_sf vldc1 vldc2 vbp_diff vbp_cmp vref von voff vdd 0
++ on off rst pr a1 a2 diff pixel
 .tran 0.1u {T_END}
 .control
 set wr_singlescale

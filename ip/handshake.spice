@@ -37,5 +37,4 @@ xrst_p rst refr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.
 xrst_n rst refr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit the current during the ramp, and most of refr's capacitance
 xkeep refr rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak feedback, the reset pair and xrefr_crst overcome it
 
-Cw_refr refr vss 2f
 .ends handshake

@@ -183,4 +183,3 @@ if {[catch {
     puts stderr "layout failed: $message"
     exit 1
 }
-quit -noprompt

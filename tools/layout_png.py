@@ -1,6 +1,6 @@
 """Write a PNG of a built layout with the kit's KLayout layer colours.
 
-usage: $PYTHON_EXE tools/layout_png.py build/layout/chan_core.gds doc/chan_core_layout.png
+usage: $PYTHON_EXE tools/layout_png.py build/layout/pixel.gds doc/pixel_layout.png
 """
 import os
 import sys
