@@ -3,18 +3,18 @@
 
 * INPUT STAGE
 * Pair fingers in the order inp, inn, inn, inp, in a well of their own on tail
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two bias units, 200 nA
-xinp1 first_inp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of two fingers, 50 um2 a side for offset
-xinn1 first_out inn tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of two fingers
-xinn2 first_out inn tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of two fingers
-xinp2 first_inp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of two fingers
-xmirror first_inp first_inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so low gm/Id and area keep its offset share small
-xsink first_out first_inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmirror
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two bias units, 200 nA; one w=2 device gives only 111 nA at tt
+xinp1 first_inp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one of two fingers, 12.5 um2 a side for about 5 mV of offset; W/L kept at 1, so Vsg drops only 20 mV
+xinn1 first_out inn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one of two fingers
+xinn2 first_out inn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one of two fingers
+xinp2 first_inp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one of two fingers
+xmirror first_inp first_inp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L of 1/12 as before for the pair's Vsd, 3 um2 for about 2 mV of offset
+xsink first_out first_inp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xmirror
 
 * GAIN STAGE
 * xgain runs at the density of xmirror, so its trip point sits at the balanced first_out.
 xload second vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one bias unit, 100 nA
-xgain second first_out vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same size and current as xmirror
+xgain second first_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same size and current as xmirror
 
 * OUTPUT GATE
 * A static NOR, so out stays low during hold even when the bias is off and second floats.
