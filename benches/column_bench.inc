@@ -48,13 +48,13 @@ Cw_a1_col2 a1_col2 0 {20*40f}
 Cw_a1_col3 a1_col3 0 {20*40f}
 
 * LEVEL STRAPS
-* Metal4, 3 um wide, 71 Ohm and about 0.5 pF over 64 tiles of 71.0 um, in three segments of 21 rows.
-Rs1_21 vldc1 strap1_21 23.7
-Rs1_42 strap1_21 strap1_42 23.7
-Rs1_63 strap1_42 strap1_63 23.7
-Rs2_21 vldc2 strap2_21 23.7
-Rs2_42 strap2_21 strap2_42 23.7
-Rs2_63 strap2_42 strap2_63 23.7
+* Metal4, 3 um wide, 64 Ohm and about 0.5 pF over 64 tiles of 64.0 um, in three segments of 21 rows.
+Rs1_21 vldc1 strap1_21 21.4
+Rs1_42 strap1_21 strap1_42 21.4
+Rs1_63 strap1_42 strap1_63 21.4
+Rs2_21 vldc2 strap2_21 21.4
+Rs2_42 strap2_21 strap2_42 21.4
+Rs2_63 strap2_42 strap2_63 21.4
 Cs1_21 strap1_21 0 167f
 Cs1_42 strap1_42 0 167f
 Cs1_63 strap1_63 0 167f
@@ -76,7 +76,7 @@ Iib_pu vbp_pu 0 100n
 Iib_refr vrefr 0 100n
 
 * COLUMN AND ROW WIRE
-* A column line runs 64 tiles of 71.0 um past 64 pixels' junctions and gates, about 1 pF, of
+* A column line runs 64 tiles of 64.0 um past 64 pixels' junctions and gates, about 1 pF, of
 * which the extracted slice carries four tiles. A row
 * line runs to its interface beside the column.
 Cw_con con_n 0 1p

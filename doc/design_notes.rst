@@ -83,6 +83,20 @@ Comparator
   reset. The 1/12 mirror is the compromise between offset and recovery.
 * A minimum-length PMOS in the output NOR leaked 29 nA at ff_hot, so its PMOS are 0.5 um long.
   The hold logic in chan_core was lengthened the same way.
+* For the pixel tile the comparator was sized again for the offset the threshold rows need.
+  Most of the ON threshold's spread is the differencer amplifier's offset, which diff carries
+  through reset, so the comparators had far more area than the 3% rows ask for. The pair is now
+  two 2.5/2.5 fingers a side over a 0.5/6 mirror and gain device, with W/L kept, so Vsg moves by
+  about 20 mV at tt and the bias currents are unchanged. The block went from 26.9 x 27.2 um to
+  16.1 x 20.2 um. On a side-by-side schematic bench (30 samples) the offset sigma rose from
+  2.3 to 5.3 mV at tt. With ``signoff sim signoff/channel.toml threshold --corner C --samples
+  30`` on the extracted core, the on_pct sigma went from 0.45% to 0.70% at tt and from 0.57% to
+  0.89% at ff_cold, the mean from 10.89% to 10.47% at tt, and no sample gave a stray event.
+* The ON comparator's pair loses about 14 mV of Vsd at fs, 1.62 V and 70 C (55.6 mV left, from
+  69.5 mV), where it already sat inside triode, and its offset there rises to 8.2 mV. No row
+  sits at that point other than the crossed corners' step rows.
+* A tail drawn as one w=2, l=4 device passed only 111 nA, because the kit's bin for w from 1 to
+  3 um does not scale as two w=1 units do. The tail stays two units (m=2, drawn nf=2).
 
 Noise on diff
 -------------
@@ -137,6 +151,13 @@ clone at commit e431bfa), against 2.61 and 4.32 before. It stays open.
    (benches/blocks.inc) and the replica the pixel's photoreceptor wiring. The margin is 4.32
    sigma at tt and 1 nA and 2.61 at worst (ff_hot, 1 nA), in the sign-off run named in the README.
    This is not a new attempt at the row; the row stays open.
+8. The comparators sized for offset (Comparator, above) cost margin. Their smaller input pairs
+   load diff less, so the differencer's noise band widens: ``signoff sim signoff/channel.toml
+   noise --corner ff_hot --at iph=1e-9 --schematic`` gives 18.1 mV rms on diff against 16.1 mV
+   with the first comparators, with the same gain, and a margin of 2.24 against 2.53 sigma. In
+   the sign-off run the row reads 3.93 sigma at tt and 1 nA. A deliberate pole on diff, which
+   the causes above already point to, would recover this and more, at the cost of a capacitor
+   of some tenths of a picofarad in the tile. It is not built.
 
 Planted faults
 --------------
@@ -480,9 +501,11 @@ as its body tie. The matching that the design asks for:
   vref. No logic net couples to it by more than 0.07 fF (hold_fast); reset_mid, which dips at
   the release, by 0.2 fF.
 
-The core is 90.6 x 67.5 um (6,121 um2), about four times the 1,600 um2 aim. The two comparators
-take 1,460 um2 of it (their 5/5 input fingers and the three 1/12 nfets), the differencer 775 um2,
-and the channels between the blocks most of the rest. We have not tried to pack it tighter.
+The first core was 90.6 x 67.5 um (6,121 um2), about four times the 1,600 um2 aim. The two
+comparators took 1,460 um2 of it (their 5/5 input fingers and the three 1/12 nfets), the
+differencer 775 um2, and the channels between the blocks most of the rest. With the comparators
+sized again (Comparator, above) the core is 90.6 x 60.5 um, and the pixel tile around it is
+described under Pixel tile.
 
 Failures met while drawing, with cause and fix:
 
@@ -1111,16 +1134,103 @@ Every run printed sequence_errors = 0 and events = 2. i_if_sleep_na equals i_if_
 within 0.01 nA. The pedestal after the crst release reads -0.9 to -1.4 mV except at ff_cold,
 where it reads -4.2 mV (20 us after a release 25 us after wake).
 
+Pixel tile
+----------
+
+The pixel (chan_core and its handshake) is the tile of the column. ``make layout`` runs
+layout/pixel.tcl, which draws chan_core as before (layout/chan_core.tcl), places it as a subcell
+of the tile, adds the handshake and the lines of the column, and abuts four tiles into
+pixel_slice. chan_core keeps a cell of its own, so the channel's benches extract it alone, the
+handshake benches extract the tile and the column bench the slice. signoff/pixel.toml judges the
+tile and the slice (DRC in both decks, LVS, extraction, the wake row on the tile alone and the
+open C1 unit fault), and replaces the configuration that judged chan_core alone.
+
+* The handshake (layout/handshake.tcl, 15.2 x 13.3 um, a helper's cut) sits in the lowest row
+  right of the comparators. Its three device rows are the column pull-downs and request, the
+  refractory node's pull-downs and the en inverter, and the pfets (recharge, cut, keeper, rst
+  pull-up). on, off, en, rst, vdd and vss leave its top edge into the middle channel, and its
+  row and column lines its bottom edge into the line channel.
+* The line channel runs under the core's vss track with req_n, ack, cack, crst, vrefr, con_n
+  and coff_n. req_n and ack cross the whole tile on metal2, as the row lines of a later array
+  would, and are pinned at its left edge. The five column lines climb to metal3 lines at the
+  right edge of the tile.
+* en and the six bias lines (vbp_pr, vbn_sf, vbp_diff, vbp_cmp, vref, von, voff) run the length of
+  the column on metal3 left of the core's pins, each joined to its track in the core's channels.
+* vdd, vss and the two level straps are metal4 lines over the core. vss drops onto the core's
+  vss riser at its left edge. vdd and the straps run above A1 and A2 and drop onto the access
+  points of A1's well and of each preamp's source, so they cross the comparators and the middle
+  channel but no MIM. The straps are 3 um wide, so 64 tiles make about 64 Ohm, as the column
+  benches assume.
+* Every vertical line spans the tile exactly, and every horizontal track keeps at least 0.2 um
+  inside its top and bottom edges, so tiles abut top to bottom. The slice passed DRC as drawn,
+  with no rule met at the abutments.
+
+The tile is 102.9 x 64.0 um (6,590 um2 by the script's bounding box, pixel.area_um2 6,615),
+which is 4.1 times the 1,600 um2 aim, and a column of 64 would stand 4.1 mm tall. The first tile,
+with the first comparators, was 102.9 x 71.0 um (7,338 um2). The blocks alone take about
+2,420 um2 (photoreceptor 255, the preamps 455, the differencer 778, the comparators 650, the hold
+logic 82 and the handshake 202). The rest is the middle channel (21 tracks across the core), the
+top and line channels, the strips of lines at both edges and the empty right half of the lowest
+row, which the upper row's 90 um sets. Three attempts at the area, with their figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Tile
+     - Area
+     - Simulated
+   * - first tile, first comparators
+     - 102.9 x 71.0 um
+     - 7,310 um2
+     - column bench at tt (below)
+   * - comparators sized for offset, same floorplan (kept)
+     - 102.9 x 64.0 um
+     - 6,590 um2
+     - every row (the sign-off run)
+   * - three rows (hold logic, comparators and handshake; photoreceptor and differencer; A1
+       and A2), small comparators
+     - 73.5 x 80.6 um
+     - 5,923 um2
+     - drawn only, DRC and LVS not run
+
+The third floorplan was kept on a branch of its own, not merged: it saves 10% of the area, makes
+the column 25% taller, and moves every wire around fg, diff and a2, so the pedestal would have to
+be trimmed again. The drawing style itself sets the limit. Every device carries its own guard
+ring, the blocks talk through channels of metal2 tracks at 0.5 um pitch, and only the
+differencer puts its MIM array over devices. A tile near 1,600 um2 needs blocks drawn with one
+ring each and shared diffusion, the photoreceptor's Miller capacitor and C1 over the preamps and
+comparators, wiring over the devices instead of channels between them, and sizes of the
+differencer amplifier and the preamps chosen with the area in view. That is a redesign of the
+layout, not a floorplan.
+
+Failures met while drawing, with cause and fix:
+
+* LVS of the handshake: its schematic still held an ideal wire estimate (Cw_refr), which LVS
+  refuses. It left the schematic, as the other drawn blocks' estimates did, and so did the
+  pixel's estimates for on, off and rst.
+* Magic DRC "Can't overlap those layers" in the smaller comparator: with the NOR pfets 0.5 um
+  from nor_nb, the pfets' n-well reached past their bounding box. They stand 0.8 um apart.
+
+The shields that the review asks for round fg, diff and a2, a local decoupling capacitor on
+vbp_diff, and the dummy's trim on the tile are not built yet. chan_core is the same drawing as
+before apart from the comparators, so the dummy keeps the length trimmed on the first core
+(0.18 um). With the smaller comparators the mean diff_start over the 30 threshold samples moved
+from 599.9 to 598.2 mV at tt.
+
 Column bench
 ------------
 
-benches/column.sp runs the column from power-up with four live pixels, rows 0, 21, 42 and 63,
-at 1/4, 1, 1 and 4 times the replica's light. Each is ip/pixel.spice (the extracted chan_core
-with the schematic handshake) with its own row_if. benches/column_bench.inc adds column_if, the
+benches/column.sp runs the column from power-up with four live pixels, rows 60 to 63 at the far
+end of the level straps, at 1/4, 1, 1 and 4 times the replica's light. They are the extracted
+slice of four abutted tiles (Pixel tile), so their couplings to each other and to the column
+lines are in the run, and each has its own row_if. benches/column_bench.inc adds column_if, the
 level control and the bias generator, and stands the other 60 pixels in as one photoreceptor lit
 at the background that drives A1 and A2 groups of 20 pixels at three strap nodes, as in
-column_loops. The straps are 68 Ohm and 0.5 pF over the column in three segments of 21 rows.
-Each column line carries 1 pF and each row line 0.2 pF.
+column_loops. The straps are 64 Ohm and 0.5 pF over the column in three segments of 21 rows, the
+slice hanging at the last node. Each column line carries 1 pF besides the slice's own wire, and
+each row line 0.2 pF. Until the tile was drawn the live pixels were rows 0, 21, 42 and 63, each
+an extracted chan_core with the schematic handshake.
 
 The controller's RTL runs in Icarus through d_cosim. benches/column_cosim.sv wraps it with the
 four live rows at their addresses and every other req_n high, a 10 MHz clock that stops while en
@@ -1139,19 +1249,19 @@ the inputs of the row and column drivers, so every line is driven by transistors
    * - 20 us
      - en rises, crst holds for the bench's power-up count of 1000 clocks
    * - 200 us
-     - rows 0, 21, 42 and 63 in turn, each alone: light x1.2, x0.8, x1.05, x0.95, 30 us a window
+     - rows 60, 61, 62 and 63 in turn, each alone: light x1.2, x0.8, x1.05, x0.95, 30 us a window
    * - 680 us
-     - rows 21 and 42 together, x1.2 and x0.8
+     - rows 61 and 62 together, x1.2 and x0.8
    * - 710 us
      - all four rows x1.2
    * - 740 us
-     - row 21's light rises threefold in 30 us (window of 100 us)
+     - row 61's light rises threefold in 30 us (window of 100 us)
    * - 840 us
      - en low for 60 us, clock stopped
    * - 900 us
      - wake, 90 us with no step
    * - 990 us
-     - row 42 x0.8, end at 1020 us
+     - row 62 x0.8, end at 1020 us
 
 benches/column_score.py opens a window at each edge of en and where each light change starts. A
 window in which a pixel's light changed by 10% or more needs an event of that row with the

@@ -73,9 +73,9 @@ if {[catch {
 
     # LINES OF THE COLUMN
     # Bias and enable on metal3 left of the core's pins, the column's handshake lines on metal3
-    # right of the differencer. vdd, vss and the level straps are metal4 over the core: the
-    # straps above A1 and A2, whose source access they drop onto, 3 um wide so that 64 tiles
-    # stay near 68 Ohm. No metal4 line passes over a MIM.
+    # right of the differencer. vdd, vss and the level straps are metal4 over the core: vdd and
+    # the straps above A1 and A2, whose well and source access they drop onto. The straps are
+    # 3 um wide, as the column benches' strap resistance assumes. No metal4 line crosses a MIM.
     set x -2.9
     foreach net {en vbp_pr vbn_sf vbp_diff vbp_cmp vref von voff} {
         vline metal3 $net $x 0.4 $ybottom $ytop

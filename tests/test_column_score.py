@@ -62,7 +62,7 @@ def record(tmp_path, steps=None, requests=None, acks=None, events=(), edge=1e-6)
 
 
 def figures_of(capsys, waves, events_file):
-    code = column_score.main([str(waves), str(events_file)])
+    code = column_score.main([str(waves), str(events_file), "--rows", ",".join(str(row) for row in ROWS)])
     output = capsys.readouterr()
     figures = {}
     for line in output.out.splitlines():

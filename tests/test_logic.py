@@ -36,6 +36,6 @@ def test_cosim_wrapper_stand_alone(tmp_path):
 
     lines = (tmp_path / "events.txt").read_text().split()
     times = [float(value) for value in lines[0::3]]
-    assert [(int(addr), int(pol)) for addr, pol in zip(lines[1::3], lines[2::3])] == [(42, 1), (63, 0), (0, 1)]
+    assert [(int(addr), int(pol)) for addr, pol in zip(lines[1::3], lines[2::3])] == [(62, 1), (63, 0), (60, 1)]
     assert times == sorted(times)
     assert 100e-6 < times[0] < 200e-6
