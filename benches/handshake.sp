@@ -25,11 +25,17 @@ Vcack cack_in 0 pwl(0 0 {t_ack_on+t_cack} 0 {t_ack_on+t_cack+edge} {vdd} {t_ack_
 + {t_ack_off+t_cack} 0 {t_ack_off+t_cack+edge} {vdd} {t_ack_off+t_free} {vdd} {t_ack_off+t_free+edge} 0)
 
 * LIVE PIXEL WITH LEVEL CONTROL AND BIAS
+* The pixel is put together here from the extracted core and the handshake's schematic, not taken
+* as the drawn tile, because the probes below read the handshake's own devices by name and the
+* extracted tile numbers its devices. The column bench runs the drawn tiles.
+.subckt pixel_parts pd en ack cack crst vrefr req_n con_n coff_n vbp_pr vbn_sf vldc1 vldc2 vbp_diff vbp_cmp vref von voff vdd vss on off rst pr a1 a2 diff
+Xcore pd en rst on off vbp_pr vbn_sf vldc1 vldc2 vbp_diff vbp_cmp vref von voff pr a1 a2 diff vdd vss chan_core
+Xhandshake on off en ack cack crst vrefr req_n con_n coff_n rst vdd vss handshake
+.ends pixel_parts
 .include ip/level_ctrl.spice
-.include ip/pixel.spice
 .include benches/sources.inc
 Xpix pd en ack cack crst vrefr req_n con_n coff_n ib_pr ib_sf vldc1 vldc2 ib_diff ib_cmp vref von voff vdd 0
-+ on off rst pr a1 a2 diff pixel
++ on off rst pr a1 a2 diff pixel_parts
 Xlevel pd_rep vldc1 vldc2 ib_a1 ib_a2 ib_pr ib_sf ib_lc en en_b vdd 0 level_ctrl
 Xbias en en_b ib_pr ib_sf ib_a1 ib_a2 ib_lc ib_diff ib_cmp vdd 0 bias_gen
 Cw_vldc1 vldc1 0 10f

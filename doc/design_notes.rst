@@ -1165,6 +1165,15 @@ open C1 unit fault), and replaces the configuration that judged chan_core alone.
   inside its top and bottom edges, so tiles abut top to bottom. The slice passed DRC as drawn,
   with no rule met at the abutments.
 
+What each bench simulates follows from the cells. The channel's benches hold chan_core and drive
+its rst from the bench fixture, so they extract the core cell alone: its own wiring is in them,
+but not the handshake beside it, the metal4 lines over it or the line channel below it. The
+handshake benches and the tile's wake row (core_wake in signoff/pixel.toml, with crst releasing
+the reset as the controller does) extract the whole tile, and the column bench the slice, where
+the tiles' couplings to each other and to the switching column lines are. Running the channel's
+rows on the tile would need a channel whose reset comes through the handshake, which the
+specification's channel does not have.
+
 The tile is 102.9 x 64.0 um (6,590 um2 by the script's bounding box, pixel.area_um2 6,615),
 which is 4.1 times the 1,600 um2 aim, and a column of 64 would stand 4.1 mm tall. The first tile,
 with the first comparators, was 102.9 x 71.0 um (7,338 um2). The blocks alone take about

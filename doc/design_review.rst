@@ -276,8 +276,8 @@ review of the drawn core and the model added rows 34 and 35 on two benches:
        the gain by 0.6 dB, which no row would see.
      - serious
      - None needed in the design; LVS compares the unit count.
-     - Planted fault open_c1_unit (tests/faults/open_c1_unit.patch) in signoff/chan_core.toml,
-       caught by lvs.
+     - Planted fault open_c1_unit (tests/faults/open_c1_unit.patch), now in signoff/pixel.toml on
+       the tile and the slice, caught by lvs.
    * - 29
      - A schematic-only C2 of two units no longer moves any figure once the benches simulate the
        extracted core, so the planted gain fault went blind.
@@ -379,7 +379,8 @@ review of the drawn core and the model added rows 34 and 35 on two benches:
        release node, 83 to 94 ns later, so xreset_diff, the dummy and both comparators move only
        after fg is cut off. Hold and fast-chain devices are 0.84/0.3 and 0.84/0.5 for matching,
        and the dummy is re-trimmed to 0.42/0.18 on the mean pedestal over 30 samples at tt.
-       Shielding fg, diff and a2 waits for the tile.
+       Shielding fg, diff and a2 waits for the tile, which is drawn, but not the shields (pending
+       as pixel_shields).
      - threshold_sigma at tt and the project row threshold_sigma_ff_cold (30 samples each, extracted
        core): 0.46% and 0.58% in the runs named in the design notes (Reset sequence), and in the
        sign-off run named in the README. With mismatch in one group at a time, the release step

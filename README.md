@@ -182,15 +182,28 @@ transistors' threshold is measured at 1 nA and tt only.
 
 ## Layout
 
-![chan_core layout](doc/chan_core_layout.png)
+![pixel tile](doc/pixel_layout.png)
 
-chan_core is 90.6 x 67.5 um, 6,121 um2 (chan_core.area_um2), with 696 fF of extracted wiring
-capacitance (chan_core.wiring_fF), from the run named above. That is about four times the
-1,600 um2 the core was meant to fit; the two comparators take 1,460 um2 and the differencer
-775 um2, and the channels between blocks most of the rest. From the bottom: the hold logic and
-the two comparators, the middle wiring channel, then the photoreceptor, A1, A2 and the
-differencer with its 3 x 5 MIM array (C2 in the centre). The ports are metal2 pins on the left
-edge. doc/design_notes.rst gives the matching and each DRC, LVS and extraction failure met.
+The pixel tile (chan_core and its handshake) is 102.9 x 64.0 um, 6,615 um2 (pixel.area_um2),
+with 851 fF of extracted wiring capacitance (pixel.wiring_fF), from the run named above. That is
+4.1 times the 1,600 um2 the pixel was meant to fit, and a column of 64 stands 4.1 mm tall; the
+blocks alone take about 2,420 um2 in this drawing style, and the channels between them and the
+lines at the tile's edges most of the rest (design notes, Pixel tile, with three attempts at the
+area). From the bottom: the line channel (req_n and ack across the tile, the column lines to
+the right edge), the hold logic, both comparators and the handshake, the middle wiring channel,
+then the photoreceptor, A1, A2 and the differencer with its 3 x 5 MIM array (C2 in the centre).
+en and the bias lines run the length of the column on metal3 at the left edge, the column lines
+(cack, crst, vrefr, con_n, coff_n) on metal3 at the right edge, and vdd, vss and the 3 um level
+straps on metal4 over the core. Tiles abut top to bottom, every vertical line joining its
+neighbour's.
+
+![slice of four tiles](doc/pixel_slice_layout.png)
+
+The slice of four abutted tiles is 102.9 x 256.2 um (pixel_slice.area_um2 26,461, 3,396 fF of
+wiring). signoff/pixel.toml passes DRC in KLayout's deck and Magic's full rules and LVS on the
+tile and the slice, and the column bench simulates the extracted slice. chan_core stays a cell of
+its own inside the tile, 90.6 x 60.5 um, which the channel's benches extract alone.
+doc/design_notes.rst gives the matching and each DRC, LVS and extraction failure met.
 
 ## What an integrator should know
 
@@ -264,8 +277,8 @@ bash .ci/run                 # installs what the tests use, then runs make test
 and runs `signoff run` on every configuration in `signoff/`. The benches simulate the extracted
 core and every run loads the model, so every bench target first draws the layout (`make layout`,
 into build/layout) and compiles the model (`make model`, into build/model) when their sources
-have changed. `make layout-png` rewrites doc/chan_core_layout.png from the built
-GDS with KLayout's Python (`$PYTHON_EXE`). Each bench can be run alone at one corner (`make step
+have changed. `make layout-png` rewrites doc/chan_core_layout.png, doc/pixel_layout.png and
+doc/pixel_slice_layout.png from the built GDS with KLayout's Python (`$PYTHON_EXE`). Each bench can be run alone at one corner (`make step
 CORNER=ss_cold`), and `make op-table` rewrites `doc/operating_point.rst`.
 
 The datasheet's generated parts come from three make targets. `make threshold-sweep` writes the
@@ -295,13 +308,13 @@ chan_core also brings pr, a1, a2 and diff out as test pins.
 
 | Path | Contents |
 |---|---|
-| ip/ | one SPICE subcircuit per block: photoreceptor, preamp, differencer, comparator, chan_core, lc_ota, line_driver, level_ctrl, bias_gen, channel; handshake, pixel, row_if, column_if and column (written by tools/column_netlist.py) |
+| ip/ | one SPICE subcircuit per block: photoreceptor, preamp, differencer, comparator, chan_core, lc_ota, line_driver, level_ctrl, bias_gen, channel; handshake, pixel, pixel_slice, row_if, column_if and column (written by tools/column_netlist.py) |
 | rtl/ | the column controller in SystemVerilog, one module a file |
-| layout/ | the Magic Tcl script that draws chan_core (chan_core.tcl), one file a block, and the drawing procedures (draw.tcl) |
+| layout/ | the Magic Tcl script that draws the pixel tile and the slice of four (pixel.tcl) around chan_core (chan_core.tcl), one file a block, and the drawing procedures (draw.tcl) |
 | benches/ | ngspice testbenches, the bench fixture, the Python that scores event records, the model bench with its fits, and the controller's logic bench, reset test and co-simulation wrapper |
-| signoff/ | the sign-off configurations (the channel at the locked corners, the drawn core on its own, and two crossed corners), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the channel and the column at the locked corners, the drawn tile and slice on their own, and two crossed corners), the locked limits and the pending list |
 | model/ | the Verilog-A model (channel_model.va) and the subcircuit that wires its blocks as the channel |
-| tools/ | generators of the operating-point table, the threshold sweep, the datasheet's table and plots, the layout picture and the column's netlist |
+| tools/ | generators of the operating-point table, the threshold sweep, the datasheet's table and plots, the layout pictures and the column's netlist |
 | tests/ | pytest tests of the measurement code; tests/cases holds their input files |
 | doc/ | datasheet, design review, design notes, operating-point table, threshold sweep, plots |
 
