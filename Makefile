@@ -39,7 +39,6 @@ $(MODEL): $(wildcard model/*.va)
 
 # the layout pictures in doc/, from the built GDS
 layout-png: $(LAYOUT)
-	$(PYTHON_EXE) tools/layout_png.py build/layout/chan_core.gds doc/chan_core_layout.png
 	$(PYTHON_EXE) tools/layout_png.py build/layout/pixel.gds doc/pixel_layout.png
 	$(PYTHON_EXE) tools/layout_png.py build/layout/pixel_slice.gds doc/pixel_slice_layout.png
 

@@ -138,9 +138,13 @@ Unmet and open figures
 * The noise margin is below the project's own aim of five sigma between a 5% step and the
   threshold at the hot corners (see the table). The chain's volts per unit of contrast nearly
   double from the cold to the hot corners, so a fixed threshold leaves little room there. The
-  estimate is from ``.noise`` on the blocks, because ngspice devices are silent in transient. It
-  stands in the project's pending list.
-* chan_core is about four times the 1,600 um2 it was meant to fit. No packing has been tried.
+  estimate is from ``.noise`` on the blocks, because ngspice devices are silent in transient.
+  The comparators sized for offset load ``diff`` less than the first ones, which widened the noise
+  band on ``diff`` and took the worst margin from 2.53 to 2.24 sigma. It stands in the project's
+  pending list.
+* The pixel tile (chan_core with its handshake, 102.9 x 64.0 um) is about four times the
+  1,600 um2 it was meant to fit. The blocks alone take about 2,420 um2 in the present drawing
+  style (design notes, Pixel tile).
 * Supply current is a specification row at tt only (bench references included). The table's
   figures at every corner come from separate runs of the same bench.
 * The threshold against background and for a pixel off the background comes from the model only.
@@ -174,9 +178,10 @@ Curves
    (extracted core, operating points from the model bench in run E). The shaded band is the
    range of 1/4 to 4 times the background that the local_range row covers.
 
-.. figure:: chan_core_layout.png
+.. figure:: pixel_layout.png
 
-   chan_core as drawn (Magic, the kit's device generators).
+   The pixel tile as drawn (Magic, the kit's device generators): chan_core with the handshake
+   right of the comparators, the line channel below and the column's lines at both edges.
 
 The model
 ---------

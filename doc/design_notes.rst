@@ -157,7 +157,21 @@ clone at commit e431bfa), against 2.61 and 4.32 before. It stays open.
    with the first comparators, with the same gain, and a margin of 2.24 against 2.53 sigma. In
    the sign-off run the row reads 3.93 sigma at tt and 1 nA. A deliberate pole on diff, which
    the causes above already point to, would recover this and more, at the cost of a capacitor
-   of some tenths of a picofarad in the tile. It is not built.
+   of some tenths of a picofarad in the tile.
+9. A MIM from diff to vss in the empty right end of the tile's lowest row, drawn and passed
+   through DRC and LVS, not kept. On the noise bench (ff_hot, 1 nA, ``--schematic``) an extra
+   150, 300, 500 and 800 fF on diff gave margins of 2.70, 3.07, 3.50 and 4.04 sigma, and a drawn
+   24 x 15 um MIM (about 0.75 pF) gave 3.77 at ff_hot, 4.46 at ss_hot and 6.67 at tt. It broke the
+   reset: the amplifier, in unity feedback through the reset switch, slews diff back at about
+   0.2 V/us and settles with about 0.4 us into the larger load, so the bench's 2 us reset pulse
+   released fg before diff had settled, and C1/C2 multiplied the error. At tt and 1 nA the
+   -20% step then gave its OFF event and an ON event 32 us later (``signoff sim
+   signoff/channel.toml step --corner tt``). A 15 x 10 um MIM (about 0.3 pF) gave 3.00 sigma at
+   ff_hot and 3.56 at ss_hot, and passed the step rows at tt and 1 nA, but diff still ended 14 mV
+   below vref after the OFF event's reset where the tile without it ends 29 mV above (the rest of
+   the step arriving after the reset), so every bench's post-event state would move. The pole
+   needs a reset that lasts several of the amplifier's time constants into the load, which the
+   column's handshake gives (T_refr about 5 us) and the channel's 2 us pulse does not.
 
 Planted faults
 --------------
@@ -1378,7 +1392,15 @@ ss_cold run is over the plan's 10 minutes for one run. Its figures:
      - 26.3, 4.41
 
 At ff_cold the threefold rise gave two events, elsewhere three. The longest wait is a row served
-fourth in the window where all four pixels fire. The supply figures are the bench's, not the
+fourth in the window where all four pixels fire.
+
+With the live pixels as the extracted slice (rows 60 to 63) and the smaller comparators, in the
+clean-clone run at commit 9237b9c, every run again gave errors 0 and no lost request, with 17
+events (18 at ss_hot, where the threefold rise fired three times and elsewhere twice),
+handshake_max_us 1.60, request_wait_max_us 4.20 to 7.48 (ff_hot), event_spacing_min_us 13.2 to
+16.2, and 14,100 to 14,800 time points in 8.4 to 12.0 minutes a run (55.9 minutes in all, ff_hot
+the longest). The supply figures moved by under 0.1 uA. The slice's own coupling between
+neighbours and to the column lines did not change the count of time points. The supply figures are the bench's, not the
 column's: they hold four live pixels, the stand-in's photoreceptor and its 60 pixels' preamps
 (but not their differencers and comparators), the level control, the bias generator, the line
 interface with its two 100 nA references, and the bench's own bias sources.
@@ -1405,6 +1427,11 @@ faults 7.1 minutes. The runs added up to these minutes, eight at a time: column 
 39.0 (60 runs), step 38.9 (60 runs), function 19.7 (17 runs), local_range 11.4, gain 7.5, and
 under 4 for each of the rest. The faults' long pole is the model bench, which c2_two_units_model
 reruns at every corner, about seven minutes a corner.
+
+With the pixel tile drawn and the column bench on the extracted slice, the clean-clone
+``bash .ci/run`` at commit 9237b9c took 29.6 minutes (1,777 s wall, 178 CPU-minutes): the
+channel's rows 22.3 minutes, its faults 5.4 minutes, and signoff/crossed.toml and
+signoff/pixel.toml about a minute each.
 
 Failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~

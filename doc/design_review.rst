@@ -383,8 +383,10 @@ review of the drawn core and the model added rows 34 and 35 on two benches:
        as pixel_shields).
      - threshold_sigma at tt and the project row threshold_sigma_ff_cold (30 samples each, extracted
        core): 0.46% and 0.58% in the runs named in the design notes (Reset sequence), and in the
-       sign-off run named in the README. With mismatch in one group at a time, the release step
-       now spreads by 0.98 mV from the switch and dummy and under 0.2 mV from the rest.
+       sign-off run named in the README at the time. With mismatch in one group at a time, the
+       release step now spreads by 0.98 mV from the switch and dummy and under 0.2 mV from the
+       rest. With the comparators sized for offset they read 0.70% and 0.89% (clean-clone run at
+       commit 9237b9c).
 
 Review of the level-control change
 ----------------------------------

@@ -185,8 +185,9 @@ def characteristics(run, extra, corners, sweep):
     model = runs(spec, "model", corners)
     add("Model gain against the transistors", "10 pA, 1 nA, 10 nA", None, None,
         max(pick(model, "gain_error_db")), "dB", "M")
-    core = json.loads((run.parent / "chan_core" / "report.json").read_text())["figures"]
-    add("Area of chan_core", "drawn", None, core["chan_core.area_um2"], None, "um2", "L", digits=4)
+    tile = json.loads((run.parent / "pixel" / "report.json").read_text())["figures"]
+    add("Area of the pixel tile", "chan_core and handshake, drawn", None, tile["pixel.area_um2"], None, "um2", "L",
+        digits=4)
     return rows
 
 
@@ -301,7 +302,7 @@ def main(arguments=None):
         f"B: the blocks' schematics with the extracted core's node capacitances (.noise), {options.run_name}",
         f"M: the Verilog-A model with its parameters from the model bench at each corner, {options.run_name}"
         f" (gain error) and the threshold sweep at commit {sweep['commit']}",
-        f"L: the drawn layout of chan_core (Magic), {options.run_name}",
+        f"L: the drawn layout of the pixel tile (Magic, signoff/pixel.toml), {options.run_name}",
     ]
     text = "\n".join([
         "..",

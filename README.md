@@ -94,31 +94,32 @@ POWERUP_CYCLES = 50000):
 
 Figures from ngspice, worst case over the five corners of the specification (tt, ss and ff at
 0 C and 70 C), from `signoff run` on signoff/channel.toml, signoff/crossed.toml and
-signoff/chan_core.toml in `bash .ci/run` on a clean clone at commit 64c9bfa. chan_core is
-drawn (layout/, `make layout`) and every bench that holds it simulates its extracted netlist
-(capacitance only, from Magic); the level control, bias generator, handshake, line interface
-and bench fixture stay schematic, which is why signoff's own table says "met on the schematic"
-for these rows. The column's controller runs as RTL in Icarus. The loop
+signoff/pixel.toml in `bash .ci/run` on a clean clone at commit 9237b9c. The pixel tile
+(chan_core and its handshake) and a slice of four tiles are drawn (layout/, `make layout`). The
+channel's benches simulate the extracted chan_core as it sits in the tile, the column bench the
+extracted slice and the tile's wake row the extracted tile (capacitance only, from Magic); the
+level control, bias generator, line interface and bench fixture stay schematic, which is why
+signoff's own table says "met on the schematic" for these rows. The column's controller runs as RTL in Icarus. The loop
 and noise benches break loops inside the blocks, so they simulate the blocks' schematics with
 the extracted core's node capacitances (benches/blocks.inc); the From column says which.
 
 | Row | Limit | Worst | At | From |
 |---|---|---|---|---|
-| step_latency (20% step gives its event) | at most 2000 us | 307.9 us | ss_cold, 10 pA, 1.2 | extracted core |
+| step_latency (20% step gives its event) | at most 2000 us | 298.5 us | ss_cold, 10 pA, 1.2 | extracted core |
 | step_polarity (events of the other polarity) | 0 | 0 | every corner and background | extracted core |
 | step_small (events after a 5% step) | 0 | 0 | every corner and background | extracted core |
-| gain (pr to diff) | 27 to 33 dB | 29.76 to 31.89 dB | ff_cold, 10 pA / ff_hot, 10 nA | extracted core |
+| gain (pr to diff) | 27 to 33 dB | 29.76 to 31.90 dB | ff_cold, 10 pA / ff_hot, 10 nA | extracted core |
 | level_a1 (A1 output from its set point) | at most 30 mV | 2.97 mV | ff_cold | extracted core |
 | level_a2 (A2 output from its set point) | at most 30 mV | 2.97 mV | ff_cold | extracted core |
-| wake_settle (enable to A1, A2 within 30 mV, 1 nA) | at most 20 us | 3.13 us | ss_hot | extracted core |
+| wake_settle (enable to A1, A2 within 30 mV, 1 nA) | at most 20 us | 2.88 us | ss_hot | extracted core |
 | wake_quiet (events after reset release) | 0 | 0 | every corner | extracted core |
-| wake_settle_fast (stretch) | at most 5 us | 3.13 us | ss_hot | extracted core |
-| threshold_sigma (ON threshold, 30 samples) | at most 3% | 0.45% | tt | extracted core |
+| wake_settle_fast (stretch) | at most 5 us | 2.88 us | ss_hot | extracted core |
+| threshold_sigma (ON threshold, 30 samples) | at most 3% | 0.70% | tt | extracted core |
 | supply_current (awake at 1 nA, bench currents included) | at most 25 uA | 5.91 uA | tt | extracted core |
 | photoreceptor_phase_margin | at least 45 deg | 68.0 deg | ff_cold, 10 nA | blocks |
 | level1_phase_margin | at least 45 deg | 89.7 deg | ff_hot, 10 nA | blocks |
 | level2_phase_margin | at least 45 deg | 93.5 deg | ff_hot, 10 nA | blocks |
-| differencer_phase_margin | at least 45 deg | 97.1 deg | ff_cold, 10 pA | blocks |
+| differencer_phase_margin | at least 45 deg | 98.8 deg | ff_cold, 10 pA | blocks |
 | function_typical (failed windows, 3 backgrounds) | 0 | 0 | tt | extracted core |
 | function_corners (failed windows, 1 nA) | 0 | 0 | every corner | extracted core |
 | model_gain (model against transistors) | at most 1.5 dB | 0.15 dB | ff_hot | model against extracted core |
@@ -126,27 +127,28 @@ the extracted core's node capacitances (benches/blocks.inc); the From column say
 | column_level2_phase_margin (64 pixels on the line) | at least 45 deg | 93.2 deg | ff_hot, 10 pA | blocks and stand-in |
 | local_range (project row: pixel at 1/4 and 4 times the replica, 1 nA) | 0 failed windows | 0 | every corner | extracted core |
 | function_mismatch (project row: 10 mismatch samples, 1 nA) | 0 failed windows | 0 | tt | extracted core |
-| threshold_sigma_ff_cold (project row: as threshold_sigma at ff_cold) | at most 3% | 0.57% | ff_cold | extracted core |
+| threshold_sigma_ff_cold (project row: as threshold_sigma at ff_cold) | at most 3% | 0.89% | ff_cold | extracted core |
 | threshold_stray_events (project row: events off the threshold ramp, 30 samples) | 0 | 0 | tt and ff_cold | extracted core |
 | local_level1_phase_margin (project row: k = 1/4 and 4) | at least 45 deg | 90.9 deg | ff_hot, k = 1/4 | blocks |
 | local_level2_phase_margin (project row: k = 1/4 and 4) | at least 45 deg | 90.5 deg | ff_hot, k = 4 | blocks |
-| noise_margin (project row: 5% step to threshold, in rms noise) | at least 5 | **2.53, unmet** | ff_hot, 1 nA | blocks |
+| noise_margin (project row: 5% step to threshold, in rms noise) | at least 5 | **2.24, unmet** | ff_hot, 1 nA | blocks |
 | model_chain_gain (project row: the model's own gain, pr to diff) | 27 to 33 dB | 29.72 to 31.95 dB | ff_cold / ff_hot | model |
 | gain_crossed (fs at 1.62 V, 0 C and 70 C, 10 pA) | 27 to 33 dB | 27.87 dB | fs_cold_lv | extracted core |
-| step rows at the same crossings, 10 pA | as the step rows | 429.8 us, 0, 0 | fs_cold_lv | extracted core |
-| wake_settle of chan_core alone (signoff/chan_core.toml) | at most 20 us | 3.19 us | ss_hot | extracted core |
-| column_function_typical (failed windows, column from power-up, 1 nA and 10 nA) | 0 | 0 | tt | extracted core, schematic handshake and line interface, RTL |
-| column_function_corners (failed windows, column from power-up, 10 nA) | 0 | 0 | every corner | extracted core, schematic handshake and line interface, RTL |
+| step rows at the same crossings, 10 pA | as the step rows | 416.7 us, 0, 0 | fs_cold_lv | extracted core |
+| wake_settle of the pixel tile alone (signoff/pixel.toml) | at most 20 us | 2.96 us | ss_hot | extracted tile |
+| column_function_typical (failed windows, column from power-up, 1 nA and 10 nA) | 0 | 0 | tt | extracted slice of four tiles, schematic line interface, RTL |
+| column_function_corners (failed windows, column from power-up, 10 nA) | 0 | 0 | every corner | extracted slice of four tiles, schematic line interface, RTL |
 | logic_bench (the controller's self-checking bench, 1731 events) | 0 failures | 0 | no corner | RTL |
 | logic_reset (unknown outputs after reset, idle inputs) | 0 | 0 | no corner | RTL only; the flow's netlist is not built yet |
 
-The column bench (benches/column.sp) runs four live pixels at 1/4, 1, 1 and 4 times the replica
-with their handshake, row and column interfaces, the level control and a stand-in for the other
-60 pixels, with the controller's RTL in Icarus through d_cosim. In every run it reported every
+The column bench (benches/column.sp) runs four live pixels at 1/4, 1, 1 and 4 times the replica,
+the extracted slice of four abutted tiles at the far end of the level straps (rows 60 to 63),
+with their row and column interfaces, the level control and a stand-in for the other 60 pixels,
+with the controller's RTL in Icarus through d_cosim. In every run it reported every
 pixel that stepped by 20%, and nothing else, with no lost request. One event's handshake held ack
 high 1.60 us in the bench, of which about 0.6 us is the bench's bridge delay (estimated from runs
 with 200 and 300 ns of delay), and a row served
-fourth in a window where all four pixels fired waited 7.55 us at most (ff_hot). From power-up at
+fourth in a window where all four pixels fired waited 7.48 us at most (ff_hot). From power-up at
 10 pA with the controller's own 5 ms count the column also started cleanly (column_dark, tt, a
 run in doc/design_notes.rst, Column bench). The planted controller fault, a stuck round-robin
 pointer, is caught by logic_bench. The controller has not been through the flow yet, so the
@@ -154,15 +156,15 @@ flow's slack and violation rows stand in `signoff/pending`.
 
 Every row of the specification is met but the flow's five. The project's own noise row is unmet
 at the hot corners and stands in `signoff/pending` with the flow's rows, so signoff/channel.toml
-ends in SIGNOFF OPEN; signoff/chan_core.toml (DRC in KLayout's deck and Magic's full rules, LVS,
-extraction, the wake row on chan_core alone and the layout fault) and signoff/crossed.toml end in
-SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off. The planted faults are caught: C2 of
+ends in SIGNOFF OPEN; signoff/pixel.toml (DRC in KLayout's deck and Magic's full rules, LVS and
+extraction of the tile and the slice, the wake row on the tile alone and the layout fault) and
+signoff/crossed.toml end in SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off. The planted faults are caught: C2 of
 two units (drawn in the layout and the schematic) by the gain row and by the model's own gain,
 swapped level OTA inputs by level_a1, a stuck round-robin pointer in the controller by
 logic_bench, and an open C1 unit in the layout by LVS. A whole
-`bash .ci/run` took 33.6 minutes on 8 cores (216 CPU-minutes) on a clean clone at commit 64c9bfa,
-over the 30-minute aim; the column's six runs took 58 of its 216 minutes of run time, eight runs
-at a time (design notes, CI time).
+`bash .ci/run` took 29.6 minutes on 8 cores (178 CPU-minutes) on a clean clone at commit 9237b9c;
+the column's six runs took 56 of its 178 minutes of run time, eight runs at a time (design notes,
+CI time).
 
 The datasheet, doc/datasheet.rst, covers the channel, from the runs at commit e431bfa that it
 names; the column is not in it yet. It gives every figure as minimum, typical and maximum over the
@@ -245,6 +247,13 @@ doc/design_notes.rst gives the matching and each DRC, LVS and extraction failure
   settled before the next event.
 - The line interface's two 100 nA references flow in sleep too, and a waiting pixel's row
   pull-up (2 uA) and the any_n pull-up (8 uA) conduct until it is served.
+- The pixel tile is 102.9 x 64.0 um and abuts top to bottom. en and the bias lines (metal3, left
+  edge), the column lines (metal3, right edge), vdd and vss (metal4, 1.6 and 2 um) and the level
+  straps (metal4, 3 um, about 64 Ohm over 64 tiles) run through it; req_n and ack cross it on
+  metal2 near its bottom edge, pinned on the left, and pd is a metal2 pin on the left edge. The
+  photodiode is not in the tile. The channel's rows are judged on chan_core as extracted alone,
+  so the couplings from the handshake and the lines over the core are in the column bench's
+  slice and the tile's wake row only.
 - The controller's outputs reach the transistors 300 ns late in the column bench. That delay is
   the bench's, so that the co-simulation never takes back a time point. ack and cack are delayed
   alike, so their order holds, but each handshake waits for two delayed outputs, so the bench's
@@ -277,8 +286,8 @@ bash .ci/run                 # installs what the tests use, then runs make test
 and runs `signoff run` on every configuration in `signoff/`. The benches simulate the extracted
 core and every run loads the model, so every bench target first draws the layout (`make layout`,
 into build/layout) and compiles the model (`make model`, into build/model) when their sources
-have changed. `make layout-png` rewrites doc/chan_core_layout.png, doc/pixel_layout.png and
-doc/pixel_slice_layout.png from the built GDS with KLayout's Python (`$PYTHON_EXE`). Each bench can be run alone at one corner (`make step
+have changed. `make layout-png` rewrites doc/pixel_layout.png and doc/pixel_slice_layout.png from
+the built GDS with KLayout's Python (`$PYTHON_EXE`). Each bench can be run alone at one corner (`make step
 CORNER=ss_cold`), and `make op-table` rewrites `doc/operating_point.rst`.
 
 The datasheet's generated parts come from three make targets. `make threshold-sweep` writes the
