@@ -1235,11 +1235,127 @@ Failures met while drawing, with cause and fix:
 * Magic DRC "Can't overlap those layers" in the smaller comparator: with the NOR pfets 0.5 um
   from nor_nb, the pfets' n-well reached past their bounding box. They stand 0.8 um apart.
 
-The shields that the review asks for round fg, diff and a2, a local decoupling capacitor on
-vbp_diff, and the dummy's trim on the tile are not built yet. chan_core is the same drawing as
-before apart from the comparators, so the dummy keeps the length trimmed on the first core
-(0.18 um). With the smaller comparators the mean diff_start over the 30 threshold samples moved
-from 599.9 to 598.2 mV at tt.
+Shields, decoupling and trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The shields, the decoupling and the new trim below were built and checked on a branch of their
+own (shields, a helper's cut) and are not in the design: on the shielded slice the column bench
+ran about five times slower (below). In that cut, diff crosses to the reset switches on one
+metal2 track under a metal3 vdd sheet, with a metal2 vdd track between it and the logic gate
+tracks below. hold_fast and release jump over the sheet on metal4, hold stays on metal4 above a
+vdd strip that covers diff's drop to xreset_diff, and a further metal4 vdd strip keeps those
+bridges away from the MIM array's plate taps. xstarve moved from under C1 to the left end of the
+P row. The couplings, from ``signoff extract signoff/channel.toml chan_core`` before and after
+(fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Before
+     - After
+   * - a2 to starve
+     - 0.281
+     - 0.004
+   * - diff to hold
+     - 0.527
+     - 0.282
+   * - diff to hold_fast
+     - 0.152
+     - 0.016
+   * - diff to release
+     - 0.151
+     - 0.029
+   * - diff to starve
+     - 0.039
+     - 0.006
+   * - diff to fast2
+     - 0.042
+     - 0.009
+   * - diff to sleep
+     - 0.208
+     - 0.203
+   * - diff to holdb
+     - 0.113
+     - 0.113
+   * - fg to hold_fast
+     - 0.069
+     - 0.069
+   * - fg to release
+     - 0.063
+     - 0.064
+
+Every other pair of fg, diff or a2 with hold, holdb, hold_fast, release, starve, sleep, fast1
+or fast2 is 0.016 fF or less. fg's two remainders sit inside xreset_fg and xdummy, whose gate
+contacts lie beside their own fg contacts; in the dummy that charge is the point. Most of diff's
+remainder to hold, sleep and holdb is in chan_core's middle channel, where the comparators' diff
+risers cross those tracks (about 0.056 fF a crossing), and the rest is xreset_diff's and xsleep's
+own fringe and the hold access beside each comparator's input. No order of the channel's tracks
+removes the crossings, because diff is reached from both rows; a metal1 dip of diff under a vdd
+patch at each crossing would. In the tile, the handshake's en and rst reach it across the same
+channel, which the core's own extraction does not see.
+
+A 2.3/5.95 LVT pfet from vbp_diff to vdd (about 100 fF at tt, in the slot that xstarve left)
+decouples the bias locally: the kick on vbp_diff at the reset release went from 16.9 to 8.0 mV
+down and from 7.3 to 4.0 mV up at tt and 1 nA, and an ideal 10 pF in its place moves the pedestal
+by only 0.007 mV more. a2 and diff gained some coupling to vbp_diff (3.22 and 2.34 fF, from 2.59
+and 1.86).
+
+xdummy was trimmed again on the shielded core, on the mean diff_start over 30 samples of
+``signoff sim signoff/channel.toml threshold --samples 30``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core, dummy, corner
+     - diff_start mean
+     - diff_start sigma
+     - on_pct mean
+     - on_pct sigma
+   * - unshielded, 0.18 um, tt
+     - 598.23 mV
+     - 2.89 mV
+     - 10.47%
+     - 0.703%
+   * - shielded, 0.17 um, tt
+     - 599.43 mV
+     - 2.81 mV
+     - 10.59%
+     - 0.654%
+   * - shielded, 0.16 um (kept), tt
+     - 600.31 mV
+     - 2.80 mV
+     - 10.68%
+     - 0.654%
+   * - shielded, 0.16 um, ff_cold
+     - 601.16 mV
+     - 2.90 mV
+     - 13.19%
+     - 0.837%
+
+No sample gave a stray event, and the highest ON threshold at ff_cold was 14.88%. With 0.16 um
+the step bench's pedestal reads 0.10 mV at tt, 0.99 mV at ff_cold and 1.07 mV at ff_hot, the
+function bench at tt gives no failed window at 10 pA, 1 nA or 10 nA nor over 10 mismatch samples
+at 1 nA, and every 20% step at tt, ff_cold and ff_hot fires with no event of the other polarity
+(runs made while trimming).
+
+Failures met: LVS split hold, hold_fast and release in two where their metal4 bridges had via3
+drawn as 0.2 um squares; Magic's via3 includes its enclosure and must be drawn 0.32 um. A first
+decoupling device's n-well reached 0.265 um below its box into the mirror row's p-well, which
+cut the well under its tap ring (nwell.1 and diff/tap.10); it moved up 0.2 um and narrowed to
+2.3 um.
+
+The clean-clone ``bash .ci/run`` on the merge of that branch was stopped after 31 minutes: the
+column's six runs had reached only 205 to 235 us of their 1,020 us in 20 minutes each, where the
+unshielded slice finishes a whole run in 8 to 12 minutes. A 260 us cut of the tt, 1 nA run took
+86 s on the unshielded slice and over 5 minutes on the shielded one, with or without the four
+decoupling devices (the unshielded slice with them added took 108 s), so the shields' parasitics
+are the cause, not the added device. The two slices differ by 12 elements, and the largest change
+of a node's capacitance is the starve node's, from 3.7 to 1.4 fF. We did not find which node
+slows the solver, and kept the unshielded tile; the shields wait for that (pending as
+pixel_shields). The design keeps the dummy at 0.18 um, trimmed on the first core;
+with the smaller comparators the unshielded core's mean diff_start over 30 samples at tt is
+598.2 mV, a pedestal of about -1.8 mV.
 
 Column bench
 ------------

@@ -379,7 +379,10 @@ review of the drawn core and the model added rows 34 and 35 on two benches:
        release node, 83 to 94 ns later, so xreset_diff, the dummy and both comparators move only
        after fg is cut off. Hold and fast-chain devices are 0.84/0.3 and 0.84/0.5 for matching,
        and the dummy is re-trimmed to 0.42/0.18 on the mean pedestal over 30 samples at tt.
-       Shielding fg, diff and a2 waits for the tile, which is drawn, but not the shields (pending
+       Shielding fg, diff and a2 waits for the tile, which is drawn; a cut with the shields, a
+       local decoupling of vbp_diff and the dummy at 0.42/0.16 passed the threshold rows at tt
+       and ff_cold, function at tt and the step rows at tt, ff_cold and ff_hot in runs made
+       while building it, but slowed the column bench about fivefold and is not merged (pending
        as pixel_shields).
      - threshold_sigma at tt and the project row threshold_sigma_ff_cold (30 samples each, extracted
        core): 0.46% and 0.58% in the runs named in the design notes (Reset sequence), and in the
