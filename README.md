@@ -166,8 +166,8 @@ logic_bench, and an open C1 unit in the layout by LVS. A whole
 the column's six runs took 56 of its 178 minutes of run time, eight runs at a time (design notes,
 CI time).
 
-The datasheet, doc/datasheet.rst, covers the channel, from the runs at commit e431bfa that it
-names; the column is not in it yet. It gives every figure as minimum, typical and maximum over the
+The datasheet, doc/datasheet.rst, covers the channel, from the clean-clone run at commit 9237b9c
+and the datasheet runs and threshold sweep that it names; the column is not in it yet. It gives every figure as minimum, typical and maximum over the
 corners with its conditions and source: latency, gain, levels, wake, thresholds, supply current
 awake and asleep, noise, local range, a change of the whole scene and area, with the main curves.
 
@@ -212,7 +212,8 @@ doc/design_notes.rst gives the matching and each DRC, LVS and extraction failure
 - The channel reports light that changes against the replica's. When pixel and replica see the
   same +-20% step (the whole scene changes), the level loops take it up within microseconds, and
   no event comes out: `make global` on the extracted core gave none at any of the five corners at
-  10 pA or 1 nA, with diff within 2.2 mV of vref (ff_hot, `make datasheet-runs` at commit e431bfa).
+  10 pA or 1 nA, with diff within 2.82 mV of vref, pedestal included (ff_hot, `make datasheet-runs`
+  at commit 76c7fca).
 - A pixel at 1/4 to 4 times the replica's light is covered by the local_range row. In runs on the
   schematic before the layout, 10 times also passed, while at 1/10 the function scenario failed
   at every corner because of the power-up, and a wake after sleep fired at ss_hot only
