@@ -611,7 +611,9 @@ and asleep at the same corner, then drives each bias pin through 10 kOhm between
 voltages at each en edge. The bias lines therefore step at once, where in the channel they
 recover with the bias generator and the level loops; the row measures the core's own wake (1.6
 to 3.2 us in runs at tt, ss_hot and ff_cold made while writing it), and the channel's wake_settle
-row the whole channel's.
+row the whole channel's. signoff/pixel.toml replaced that configuration when the tile was drawn,
+and the bench now holds the tile alone, with column_if giving vrefr and crst releasing the reset
+(Pixel tile).
 
 The C2-of-two-units fault was a schematic patch. Once the benches simulate the extracted core it
 moved no figure, so the patch now wires one C1 unit of the drawn array to diff in both the layout
@@ -1351,8 +1353,9 @@ unshielded slice finishes a whole run in 8 to 12 minutes. A 260 us cut of the tt
 86 s on the unshielded slice and over 5 minutes on the shielded one, with or without the four
 decoupling devices (the unshielded slice with them added took 108 s), so the shields' parasitics
 are the cause, not the added device. The two slices differ by 12 elements, and the largest change
-of a node's capacitance is the starve node's, from 3.7 to 1.4 fF. We did not find which node
-slows the solver, and kept the unshielded tile; the shields wait for that (pending as
+of a node's capacitance is the starve node's, from 3.7 to 1.4 fF, but the shielded slice with
+the unshielded slice's capacitors on the starve nodes had not finished the same cut after 7.8
+CPU-minutes. We did not find which node slows the solver, and kept the unshielded tile; the shields wait for that (pending as
 pixel_shields). The design keeps the dummy at 0.18 um, trimmed on the first core;
 with the smaller comparators the unshielded core's mean diff_start over 30 samples at tt is
 598.2 mV, a pedestal of about -1.8 mV.
