@@ -1550,7 +1550,11 @@ reruns at every corner, about seven minutes a corner.
 With the pixel tile drawn and the column bench on the extracted slice, the clean-clone
 ``bash .ci/run`` at commit 9237b9c took 29.6 minutes (1,777 s wall, 178 CPU-minutes): the
 channel's rows 22.3 minutes, its faults 5.4 minutes, and signoff/crossed.toml and
-signoff/pixel.toml about a minute each.
+signoff/pixel.toml about a minute each. The clean-clone run at commit 904643e, with the same
+circuits and benches, took 40.5 minutes (2,432 s wall, 244 CPU-minutes): the channel's rows 31.3
+minutes, its faults 6.6 minutes, and each of the column's runs 10.7 to 12.4 minutes. The CPU time
+of the same work rose by a third between the two runs, so the machine's own pace sets whether CI
+stays under 30 minutes.
 
 Failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -164,7 +164,8 @@ swapped level OTA inputs by level_a1, a stuck round-robin pointer in the control
 logic_bench, and an open C1 unit in the layout by LVS. A whole
 `bash .ci/run` took 29.6 minutes on 8 cores (178 CPU-minutes) on a clean clone at commit 9237b9c;
 the column's six runs took 56 of its 178 minutes of run time, eight runs at a time (design notes,
-CI time).
+CI time). The same circuits took 40.5 minutes (244 CPU-minutes) in the clean-clone run at commit
+904643e, so the 30-minute aim holds only on a quiet machine.
 
 The datasheet, doc/datasheet.rst, covers the channel, from the clean-clone run at commit 9237b9c
 and the datasheet runs and threshold sweep that it names; the column is not in it yet. It gives every figure as minimum, typical and maximum over the
