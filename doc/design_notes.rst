@@ -1157,7 +1157,7 @@ The pixel (chan_core and its handshake) is the tile of the column. ``make layout
 layout/pixel.tcl, which draws chan_core as before (layout/chan_core.tcl), places it as a subcell
 of the tile, adds the handshake and the lines of the column, and abuts four tiles into
 pixel_slice. chan_core keeps a cell of its own, so the channel's benches extract it alone, the
-handshake benches extract the tile and the column bench the slice. signoff/pixel.toml judges the
+tile's wake row extracts the tile and the column bench the slice. signoff/pixel.toml judges the
 tile and the slice (DRC in both decks, LVS, extraction, the wake row on the tile alone and the
 open C1 unit fault), and replaces the configuration that judged chan_core alone.
 
@@ -1184,9 +1184,11 @@ open C1 unit fault), and replaces the configuration that judged chan_core alone.
 What each bench simulates follows from the cells. The channel's benches hold chan_core and drive
 its rst from the bench fixture, so they extract the core cell alone: its own wiring is in them,
 but not the handshake beside it, the metal4 lines over it or the line channel below it. The
-handshake benches and the tile's wake row (core_wake in signoff/pixel.toml, with crst releasing
-the reset as the controller does) extract the whole tile, and the column bench the slice, where
-the tiles' couplings to each other and to the switching column lines are. Running the channel's
+tile's wake row (core_wake in signoff/pixel.toml, with crst releasing the reset as the controller
+does) extracts the whole tile, and the column bench the slice, where the tiles' couplings to each
+other and to the switching column lines are. The handshake bench builds its pixel from the
+extracted core and the handshake's schematic, because it probes the handshake's devices by name
+and the extracted tile numbers them. Running the channel's
 rows on the tile would need a channel whose reset comes through the handshake, which the
 specification's channel does not have.
 
