@@ -168,7 +168,7 @@ clone at commit e431bfa), against 2.61 and 4.32 before. It stays open.
    -20% step then gave its OFF event and an ON event 32 us later (``signoff sim
    signoff/channel.toml step --corner tt``). A 15 x 10 um MIM (about 0.3 pF) gave 3.00 sigma at
    ff_hot and 3.56 at ss_hot, and passed the step rows at tt and 1 nA, but diff still ended 14 mV
-   below vref after the OFF event's reset where the tile without it ends 29 mV above (the rest of
+   below vref after the OFF event's reset where the core without it ends 29 mV above (the rest of
    the step arriving after the reset), so every bench's post-event state would move. The pole
    needs a reset that lasts several of the amplifier's time constants into the load, which the
    column's handshake gives (T_refr about 5 us) and the channel's 2 us pulse does not.
@@ -1210,7 +1210,7 @@ row, which the upper row's 90 um sets. Three attempts at the area, with their fi
    * - first tile, first comparators
      - 102.9 x 71.0 um
      - 7,310 um2
-     - column bench at tt (below)
+     - DRC, LVS and the tile's wake row; a column run at tt was stopped unfinished
    * - comparators sized for offset, same floorplan (kept)
      - 102.9 x 64.0 um
      - 6,590 um2
@@ -1350,8 +1350,9 @@ cut the well under its tap ring (nwell.1 and diff/tap.10); it moved up 0.2 um an
 2.3 um.
 
 The clean-clone ``bash .ci/run`` on the merge of that branch was stopped after 31 minutes: the
-column's six runs had reached only 205 to 235 us of their 1,020 us in 20 minutes each, where the
-unshielded slice finishes a whole run in 8 to 12 minutes. A 260 us cut of the tt, 1 nA run took
+column's six runs, after about 20 minutes each, had logged their last events at 205 to 236 us of
+their 1,020 us (one run had logged none), where the unshielded slice finishes a whole run in 8 to
+12 minutes. A 260 us cut of the tt, 1 nA run took
 86 s on the unshielded slice and over 5 minutes on the shielded one, with or without the four
 decoupling devices (the unshielded slice with them added took 108 s), so the shields' parasitics
 are the cause, not the added device. The two slices differ by 12 elements, and the largest change
@@ -1520,7 +1521,8 @@ clean-clone run at commit 9237b9c, every run again gave errors 0 and no lost req
 events (18 at ss_hot, where the threefold rise fired three times and elsewhere twice),
 handshake_max_us 1.60, request_wait_max_us 4.20 to 7.48 (ff_hot), event_spacing_min_us 13.2 to
 16.2, and 14,100 to 14,800 time points in 8.4 to 12.0 minutes a run (55.9 minutes in all, ff_hot
-the longest). The supply figures moved by under 0.1 uA. The slice's own coupling between
+the longest). The supply figures moved by under 0.1 uA, except awake at ff_hot, which read 27.4
+against 26.3 uA. The slice's own coupling between
 neighbours and to the column lines did not change the count of time points. The supply figures are the bench's, not the
 column's: they hold four live pixels, the stand-in's photoreceptor and its 60 pixels' preamps
 (but not their differencers and comparators), the level control, the bias generator, the line

@@ -250,7 +250,7 @@ doc/design_notes.rst gives the matching and each DRC, LVS and extraction failure
 - The line interface's two 100 nA references flow in sleep too, and a waiting pixel's row
   pull-up (2 uA) and the any_n pull-up (8 uA) conduct until it is served.
 - The pixel tile is 102.9 x 64.0 um and abuts top to bottom. en and the bias lines (metal3, left
-  edge), the column lines (metal3, right edge), vdd and vss (metal4, 1.6 and 2 um) and the level
+  edge), the column lines (metal3, right edge), vdd and vss (metal4, 2 um) and the level
   straps (metal4, 3 um, about 64 Ohm over 64 tiles) run through it; req_n and ack cross it on
   metal2 near its bottom edge, pinned on the left, and pd is a metal2 pin on the left edge. The
   photodiode is not in the tile. The channel's rows are judged on chan_core as extracted alone,
