@@ -14,38 +14,56 @@ Bph1 pd1 0 I = v(stim1)
 Bph2 pd2 0 I = v(stim2)
 Bph3 pd3 0 I = v(stim3)
 Bph_rep pd_rep 0 I = v(stim_rep)
-Bph_col pd_col 0 I = v(stim_col)
+Bph_col pd_col 0 I = 60*v(stim_col)
 Bdark0 pd0 0 I = 0.5p*pow(2, (temper - 70)/7)
 Bdark1 pd1 0 I = 0.5p*pow(2, (temper - 70)/7)
 Bdark2 pd2 0 I = 0.5p*pow(2, (temper - 70)/7)
 Bdark3 pd3 0 I = 0.5p*pow(2, (temper - 70)/7)
 Bdark_rep pd_rep 0 I = 0.5p*pow(2, (temper - 70)/7)
-Bdark_col pd_col 0 I = 0.5p*pow(2, (temper - 70)/7)
+Bdark_col pd_col 0 I = 60*0.5p*pow(2, (temper - 70)/7)
 Cpd0 pd0 0 60f
 Cpd1 pd1 0 60f
 Cpd2 pd2 0 60f
 Cpd3 pd3 0 60f
 Cpd_rep pd_rep 0 60f
-Cpd_col pd_col 0 60f
+Cpd_col pd_col 0 {60*60f}
 
 * LIVE PIXELS
 Xslice pd0 pd1 pd2 pd3 ack0 ack1 ack2 ack3 req_n0 req_n1 req_n2 req_n3 en cack crst vrefr con_n coff_n
 + ib_pr ib_sf strap1_63 strap2_63 ib_diff ib_cmp vref von voff vdd 0 pixel_slice
 
 * STAND-IN FOR THE OTHER 60 PIXELS
-* One photoreceptor lit at kcol times the replica drives A1 and A2 groups of 20 pixels at each
-* strap node past the foot.
-Xpr_col pd_col amp_col amp_col pr_col ib_pr ib_sf vdd 0 photoreceptor
+* Sixty pixels' photoreceptors in parallel, lit at kcol times the replica, drive A1 and A2 groups
+* of 20 pixels at each strap node past the foot. Sixty differencer amplifiers, held in reset at
+* vref, and their comparators load ib_diff and ib_cmp as the pixels' bias devices do.
+Xpr_col pd_col amp_col amp_col pr_col ib_pr ib_sf vdd 0 photoreceptor_group pixels=60
 Xa1_col1 pr_col a1_col1 strap1_21 vdd 0 preamp_group pixels=20
 Xa1_col2 pr_col a1_col2 strap1_42 vdd 0 preamp_group pixels=20
 Xa1_col3 pr_col a1_col3 strap1_63 vdd 0 preamp_group pixels=20
 Xa2_col1 a1_col1 a2_col1 strap2_21 vdd 0 preamp_group pixels=20
 Xa2_col2 a1_col2 a2_col2 strap2_42 vdd 0 preamp_group pixels=20
 Xa2_col3 a1_col3 a2_col3 strap2_63 vdd 0 preamp_group pixels=20
+Xdiff_col diff_col vref diff_col ib_diff vdd 0 differencer_amp_group pixels=60
+XMstarve_col vdd ib_diff vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=60
+Xon_col von diff_col on_col vdd ib_cmp vdd 0 comparator_group pixels=60
+Xoff_col diff_col voff off_col vdd ib_cmp vdd 0 comparator_group pixels=60
 Cw_pr_col pr_col 0 {60*17.8f}
 Cw_a1_col1 a1_col1 0 {20*40f}
 Cw_a1_col2 a1_col2 0 {20*40f}
 Cw_a1_col3 a1_col3 0 {20*40f}
+
+* BIAS LINES PAST THE SLICE
+* Sixty tiles of the extracted tile's wiring on each bias line: the couplings between the bias
+* lines and to en as capacitors between them, the rest to ground.
+Cw_sf_pr ib_sf ib_pr {60*6.8f}
+Cw_sf_diff ib_sf ib_diff {60*6.8f}
+Cw_diff_cmp ib_diff ib_cmp {60*6.8f}
+Cw_cmp_en ib_cmp en {60*3.9f}
+Cw_pr_en ib_pr en {60*6.8f}
+Cw_sf ib_sf 0 {60*8.5f}
+Cw_diff ib_diff 0 {60*27.0f}
+Cw_cmp ib_cmp 0 {60*29.0f}
+Cw_pr ib_pr 0 {60*8.0f}
 
 * LEVEL STRAPS
 * Metal4, 3 um wide, 64 Ohm and about 0.5 pF over 64 tiles of 64.0 um, in three segments of 21 rows.

@@ -13,6 +13,8 @@ from score import waves_path  # noqa: E402
 LIVE_ROWS = (60, 61, 62, 63)
 ROW_COUNT = 64
 STEP_GROUPING = 1e-6  # steps of several pixels this close open one window
+SETTLE_TOLERANCE = 0.03
+QUIET_WINDOW = 100e-6  # after crst's release at wake
 
 
 class EventsError(ValueError):
@@ -181,6 +183,41 @@ def shortest_spacing(events):
     return min(spacings) if spacings else None
 
 
+class WakeFigures(NamedTuple):
+    wake: float
+    release: float
+    settle: float | None  # slowest a1 or a2 of the live pixels, from en rising
+    events: int  # on the event stream in the quiet window after release
+
+
+def wake_figures(t, en, crst, outputs, events, vdd):
+    """The last wake after a sleep: settling of a1 and a2, and events after crst's release.
+
+    outputs lists the live pixels' a1 and a2 records. None where the record holds no wake after
+    a sleep; an error where the wake's quiet window is cut short.
+    """
+    rises = measure.rising_edges(t, en, vdd / 2)
+    if len(rises) < 2:
+        return None
+    wake = float(rises[-1])
+    releases = measure.falling_edges(t, crst, vdd / 2)
+    releases = releases[releases > wake]
+    if not len(releases):
+        raise measure.WavesError(f"crst is never released after the wake at {wake * 1e6:.3f} us")
+    release = float(releases[0])
+    end = release + QUIET_WINDOW
+    if end > t[-1]:
+        raise measure.WavesError(f"the record ends at {t[-1] * 1e6:.3f} us, before the quiet window "
+                                 f"after the release at {release * 1e6:.3f} us")
+
+    # settling against the level at the end of the quiet window
+    inside = t <= end
+    settles = [measure.settle_time(t[inside], output[inside], wake, SETTLE_TOLERANCE) for output in outputs]
+    settle = None if any(value is None for value in settles) else max(settles)
+    count = sum(1 for event in events if release <= event.time <= end)
+    return WakeFigures(wake, release, settle, count)
+
+
 def column_figures(waves, events, rows, vdd):
     t = waves["time"]
     en = waves["v(en)"]
@@ -211,6 +248,19 @@ def column_figures(waves, events, rows, vdd):
     spacing = shortest_spacing(events)
     if spacing is not None:
         figures["event_spacing_min_us"] = spacing * 1e6
+
+    # wake after sleep, where the deck records the live pixels' a1 and a2
+    outputs = [f"v(xslice.{stage}_{index})" for stage in ("a1", "a2") for index in range(len(rows))]
+    if any(name in waves for name in outputs):
+        missing = [name for name in outputs + ["v(crst)"] if name not in waves]
+        if missing:
+            raise measure.WavesError(f"no column {', '.join(missing)}")
+        wake = wake_figures(t, en, waves["v(crst)"], [waves[name] for name in outputs], events, vdd)
+        if wake is not None:
+            if wake.settle is not None:
+                figures["wake_settle_us"] = wake.settle * 1e6
+            figures["wake_events"] = wake.events
+            figures["wake_release_us"] = (wake.release - wake.wake) * 1e6
     return figures
 
 

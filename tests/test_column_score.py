@@ -212,3 +212,89 @@ def test_a_slow_change_opens_its_window_where_it_starts(tmp_path, capsys):
     assert figures["windows"] == 3
     assert figures["errors"] == 0
     assert figures["event_spacing_min_us"] == pytest.approx(10.0, abs=0.01)
+
+
+# WAKE AFTER SLEEP
+WAKE = 500e-6
+RELEASE = 520e-6
+
+
+def wake_record(tmp_path, settles=(5e-6, 5e-6), crst=True, end=700e-6, events=()):
+    """en rises at 20 us, sleeps from 400 to 500 us; each live a1 and a2 falls 0.3 V exponentially
+    from the wake and enters the 30 mV band at its given settling time (the first two outputs take
+    the given times, the rest settle at 1 us)."""
+    grid = np.unique(np.concatenate([np.arange(0, end, 0.1e-6), [end]]))
+    columns = {"time": grid,
+               "v(en)": pwl(grid, [(0, 0), (20e-6, 0), (20.005e-6, VDD), (400e-6, VDD), (400.005e-6, 0),
+                                   (WAKE, 0), (WAKE + 5e-9, VDD), (1, VDD)])}
+    for index in range(4):
+        columns[f"v(stim{index})"] = np.full_like(grid, 1e-9)
+        columns[f"v(req_n{index})"] = np.full_like(grid, VDD)
+        columns[f"v(ack{index})"] = np.zeros_like(grid)
+    if crst:
+        columns["v(crst)"] = pwl(grid, [(0, VDD), (120e-6, VDD), (120.005e-6, 0), (400e-6, 0), (400.005e-6, VDD),
+                                        (RELEASE, VDD), (RELEASE + 5e-9, 0), (1, 0)])
+    times = list(settles) + [1e-6] * (8 - len(settles))
+    names = [f"v(xslice.{stage}_{index})" for stage in ("a1", "a2") for index in range(4)]
+    for name, settle in zip(names, times):
+        tau = settle / np.log(0.3 / 0.03)
+        after = np.clip(grid - WAKE, 0, None)
+        columns[name] = 0.6 + np.where(grid < WAKE, 0.3, 0.3 * np.exp(-after / tau))
+
+    names = list(columns)
+    waves = tmp_path / "waves.txt"
+    np.savetxt(waves, np.column_stack([columns[name] for name in names]), header=" ".join(names), comments="",
+               fmt="%.9e")
+    events_file = tmp_path / "events.txt"
+    events_file.write_text("".join(f"{time:.9e} {row} {polarity}\n" for time, row, polarity in events))
+    return waves, events_file
+
+
+@pytest.mark.parametrize("settles", [(3e-6, 12e-6), (12e-6, 3e-6)])
+def test_wake_settling_is_the_slowest_output(tmp_path, capsys, settles):
+    waves, events_file = wake_record(tmp_path, settles=settles)
+    code, figures, _ = figures_of(capsys, waves, events_file)
+    assert code == 0
+    assert figures["wake_settle_us"] == pytest.approx(12.0, abs=0.2)
+    assert figures["wake_release_us"] == pytest.approx(20.0, abs=0.01)
+    assert figures["wake_events"] == 0
+
+
+def test_wake_counts_events_in_the_quiet_window_only(tmp_path, capsys):
+    events = [(510e-6, 63, 1), (530e-6, 0, 0), (615e-6, 21, 1), (625e-6, 42, 0)]
+    waves, events_file = wake_record(tmp_path, events=events)
+    _, figures, _ = figures_of(capsys, waves, events_file)
+    # 510 us comes before the release and 625 us after the window closes at 620 us
+    assert figures["wake_events"] == 2
+
+
+def test_wake_without_crst_fails(tmp_path, capsys):
+    waves, events_file = wake_record(tmp_path, crst=False)
+    code, _, err = figures_of(capsys, waves, events_file)
+    assert code == 1
+    assert "v(crst)" in err
+
+
+def test_wake_record_cut_short_fails(tmp_path, capsys):
+    waves, events_file = wake_record(tmp_path, end=600e-6)
+    code, _, err = figures_of(capsys, waves, events_file)
+    assert code == 1
+    assert "before the quiet window" in err
+
+
+def test_wake_with_one_output_missing_fails(tmp_path, capsys):
+    waves, events_file = wake_record(tmp_path)
+    lines = waves.read_text().splitlines()
+    header = lines[0].split()
+    drop = header.index("v(xslice.a2_3)")
+    rows = [" ".join(word for index, word in enumerate(line.split()) if index != drop) for line in lines]
+    waves.write_text("\n".join(rows) + "\n")
+    code, _, err = figures_of(capsys, waves, events_file)
+    assert code == 1
+    assert "v(xslice.a2_3)" in err
+
+
+def test_no_wake_figures_without_a_sleep(tmp_path, capsys):
+    waves, events_file = record(tmp_path, events=GOOD_EVENTS)
+    _, figures, _ = figures_of(capsys, waves, events_file)
+    assert "wake_events" not in figures
