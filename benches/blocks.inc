@@ -6,7 +6,7 @@ Xbias en en_b ib_pr ib_sf ib_a1 ib_a2 ib_lc ib_diff ib_cmp vdd 0 bias_gen
 * PIXEL, BROKEN AT THE GATE OF MFB
 * Its preamps sit on line1 and line2, which the deck joins to vldc1 and vldc2 directly or
 * through the column's straps.
-Xpr pd y_pr x_pr pr ib_pr ib_sf vdd 0 photoreceptor
+Xpr pd y_pr x_pr pr ib_pr ib_sf en vdd 0 photoreceptor
 Vbreak_pr x_pr y_pr dc 0 ac 0
 Iinject_pr 0 x_pr dc 0 ac 0
 Xa1 pr a1 line1 vdd 0 preamp
@@ -35,18 +35,18 @@ Cw_fg y_diff 0 8f
 * DIFFERENCER, BROKEN AT THE AMPLIFIER INPUT
 * Lbias closes the loop at DC only (1 Hz against C2), standing in for the reset that sets fg.
 .include ip/differencer.spice
-Xamp x_diff vref diff ib_diff vdd 0 differencer_amp
+Xamp x_diff vref diff ib_diff 0 vdd 0 differencer_amp
 Xnetwork a2 y_diff diff vref 0 vdd 0 ib_diff vdd 0 differencer_network
 Vbreak_diff x_diff y_diff dc 0 ac 0
 Iinject_diff 0 x_diff dc 0 ac 0
 Lbias diff y_diff 1e12
-Xon von diff on 0 ib_cmp vdd 0 comparator
-Xoff diff voff off 0 ib_cmp vdd 0 comparator
+Xon von diff on 0 ib_cmp en vdd 0 comparator
+Xoff diff voff off 0 ib_cmp en vdd 0 comparator
 Cw_diff diff 0 56f
 
 * LEVEL CONTROL, BROKEN AT EACH OTA OUTPUT
 * A flat copy of level_ctrl, kept in step with it, because the OTA outputs are inside it.
-Xpr_rep pd_rep amp_rep amp_rep pr_rep ib_pr ib_sf vdd 0 photoreceptor
+Xpr_rep pd_rep amp_rep amp_rep pr_rep ib_pr ib_sf en vdd 0 photoreceptor
 Xa1_rep pr_rep a1_rep vldc1 vdd 0 preamp
 Xa2_rep a1_rep a2_rep vldc2 vdd 0 preamp
 Xota1 a1_rep ib_a1 y_lc1 ib_lc vdd 0 lc_ota

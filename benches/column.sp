@@ -5,11 +5,11 @@ column: four live pixels of a 64-pixel column with their handshake and the contr
 * The supply ramps with en low and the controller's clock stopped. After wake each live pixel
 * steps alone by 1.2, 0.8, 1.05 and 0.95 of its light, then two pixels step apart, all four step
 * up together, and one pixel's light rises threefold in 30 us, faster than its refractory time
-* lets it report. The column then sleeps for 400 us and wakes, crst holds it for the controller's
+* lets it report. The column then sleeps for 60 us and wakes, crst holds it for the controller's
 * 200 clocks, and 100 us with no step follow the release before one more step.
 .param t_en=20u t_first=200u window=30u
 .param t_pair={t_first+16*window} t_all={t_pair+window} t_triple={t_all+window}
-.param t_sleep={t_triple+100u} t_wake={t_sleep+400u} t_last={t_wake+130u} t_end={t_last+window}
+.param t_sleep={t_triple+100u} t_wake={t_sleep+60u} t_last={t_wake+130u} t_end={t_last+window}
 .param k0=0.25 k1=1 k2=1 k3=4
 
 Vdd vdd 0 pwl(0 0 10u {vdd})

@@ -35,18 +35,21 @@ Xslice pd0 pd1 pd2 pd3 ack0 ack1 ack2 ack3 req_n0 req_n1 req_n2 req_n3 en cack c
 * STAND-IN FOR THE OTHER 60 PIXELS
 * Sixty pixels' photoreceptors in parallel, lit at kcol times the replica, drive A1 and A2 groups
 * of 20 pixels at each strap node past the foot. Sixty differencer amplifiers, held in reset at
-* vref, and their comparators load ib_diff and ib_cmp as the pixels' bias devices do.
-Xpr_col pd_col amp_col amp_col pr_col ib_pr ib_sf vdd 0 photoreceptor_group pixels=60
+* vref, and their comparators load ib_diff and ib_cmp as the pixels' bias devices do, and are cut
+* in sleep by the pixels' sleep inverters of chan_core.
+Xpr_col pd_col amp_col amp_col pr_col ib_pr ib_sf en vdd 0 photoreceptor_group pixels=60
 Xa1_col1 pr_col a1_col1 strap1_21 vdd 0 preamp_group pixels=20
 Xa1_col2 pr_col a1_col2 strap1_42 vdd 0 preamp_group pixels=20
 Xa1_col3 pr_col a1_col3 strap1_63 vdd 0 preamp_group pixels=20
 Xa2_col1 a1_col1 a2_col1 strap2_21 vdd 0 preamp_group pixels=20
 Xa2_col2 a1_col2 a2_col2 strap2_42 vdd 0 preamp_group pixels=20
 Xa2_col3 a1_col3 a2_col3 strap2_63 vdd 0 preamp_group pixels=20
-Xdiff_col diff_col vref diff_col ib_diff vdd 0 differencer_amp_group pixels=60
+Xdiff_col diff_col vref diff_col ib_diff sleep_col vdd 0 differencer_amp_group pixels=60
+XMsp_col sleep_col en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=60
+XMsn_col sleep_col en 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=60
 XMstarve_col vdd ib_diff vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=60
-Xon_col von diff_col on_col vdd ib_cmp vdd 0 comparator_group pixels=60
-Xoff_col diff_col voff off_col vdd ib_cmp vdd 0 comparator_group pixels=60
+Xon_col von diff_col on_col vdd ib_cmp en vdd 0 comparator_group pixels=60
+Xoff_col diff_col voff off_col vdd ib_cmp en vdd 0 comparator_group pixels=60
 Cw_pr_col pr_col 0 {60*17.8f}
 Cw_a1_col1 a1_col1 0 {20*40f}
 Cw_a1_col2 a1_col2 0 {20*40f}

@@ -23,6 +23,8 @@ T_SLEEP = 5e-6
 T_WAKE = 405e-6
 T_RELEASE = 425e-6
 T_END = 525e-6
+SLEEP_DROP = 0.3  # V, least fall of vldc2 in sleep
+HELD_TOLERANCE = 0.01  # V, a held bias line asleep against awake
 
 
 class BenchError(RuntimeError):
@@ -49,12 +51,15 @@ def parse_points(text, names):
 
 def check_sleep(points, vdd):
     """A second operating point that failed would leave the awake values in place: asleep, the
-    bias generator pulls vbn_sf to ground and vbp_diff and vbp_cmp to the supply."""
-    if points[("vbn_sf", "asleep")] > 0.1:
-        raise BenchError(f"operating point: vbn_sf asleep at {points[('vbn_sf', 'asleep')]} V, not off")
-    for pin in ("vbp_diff", "vbp_cmp"):
-        if points[(pin, "asleep")] < vdd - 0.1:
-            raise BenchError(f"operating point: {pin} asleep at {points[(pin, 'asleep')]} V, not off")
+    line driver cuts vldc2, which falls far below its awake level, while the bias generator holds
+    vbn_sf, vbp_diff and vbp_cmp where they are awake."""
+    if points[("vldc2", "asleep")] > points[("vldc2", "awake")] - SLEEP_DROP:
+        raise BenchError(f"operating point: vldc2 asleep at {points[('vldc2', 'asleep')]} V, "
+                         f"not cut from {points[('vldc2', 'awake')]} V")
+    for pin in ("vbn_sf", "vbp_diff", "vbp_cmp"):
+        if abs(points[(pin, "asleep")] - points[(pin, "awake")]) > HELD_TOLERANCE:
+            raise BenchError(f"operating point: {pin} asleep at {points[(pin, 'asleep')]} V, "
+                             f"not held at {points[(pin, 'awake')]} V")
 
 
 def operating_point_deck(root, header, netlist, vdd):

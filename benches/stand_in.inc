@@ -2,7 +2,7 @@
 * Each group is a block of ip/ with every device's count multiplied by pixels. ngspice does
 * not carry an instance's m into the kit's device subcircuits, so the count goes on each device.
 
-.subckt photoreceptor_group pd amp fb pr vbp vbn vdd vss pixels=1
+.subckt photoreceptor_group pd amp fb pr vbp vbn en vdd vss pixels=1
 XMfb vdd fb pd vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={pixels}
 XMn amp pd vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.46 as=0.46 pd=3.78 ps=3.78 m={pixels}
 XMp amp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={pixels}
@@ -13,7 +13,8 @@ XMsf3 vdd amp pr vss sky130_fd_pr__nfet_01v8_lvt w=5.33 l=1 ad=1.55 as=1.55 pd=1
 XMsf4 vdd amp pr vss sky130_fd_pr__nfet_01v8_lvt w=5.33 l=1 ad=1.55 as=1.55 pd=11.24 ps=11.24 m={pixels}
 XMsf5 vdd amp pr vss sky130_fd_pr__nfet_01v8_lvt w=5.33 l=1 ad=1.55 as=1.55 pd=11.24 ps=11.24 m={pixels}
 XMsf6 vdd amp pr vss sky130_fd_pr__nfet_01v8_lvt w=5.33 l=1 ad=1.55 as=1.55 pd=11.24 ps=11.24 m={pixels}
-XMsk pr vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={pixels}
+XMsk sink vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={pixels}
+XMcut pr en sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={pixels}
 .ends photoreceptor_group
 
 .subckt preamp_group in out src nw vss pixels=1
@@ -45,26 +46,28 @@ XMbot7 mid mid vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=
 XMbot8 mid mid vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m={pixels}
 .ends preamp_group
 
-.subckt differencer_amp_group inn inp out vbp vdd vss pixels=1
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m={2*pixels} ad=0.29 as=0.29 pd=2.58 ps=2.58
+.subckt differencer_amp_group inn inp out vbp sleep vdd vss pixels=1
+xtail tail_bias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m={2*pixels} ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinp mirror inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 m={pixels}
 xinn out inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 m={pixels}
 xmirror_low mirror_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={pixels}
 xmirror_high mirror mirror mirror_mid vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={pixels}
 xsink_low sink_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={pixels}
 xsink_high out mirror sink_mid vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={pixels}
+xcut tail sleep tail_bias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={pixels}
 .ends differencer_amp_group
 
-.subckt comparator_group inp inn out hold vbp vdd vss pixels=1
+.subckt comparator_group inp inn out hold vbp en vdd vss pixels=1
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m={2*pixels} ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinp1 first_inp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 m={pixels}
 xinn1 first_out inn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 m={pixels}
 xinn2 first_out inn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 m={pixels}
 xinp2 first_inp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 m={pixels}
-xmirror first_inp first_inp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={pixels}
-xsink first_out first_inp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={pixels}
+xmirror first_inp first_inp foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={pixels}
+xsink first_out first_inp foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={pixels}
 xload second vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={pixels}
-xgain second first_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={pixels}
+xgain second first_out foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={pixels}
+xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={pixels}
 xnor_pa nor_mid second vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={pixels}
 xnor_pb out hold nor_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={pixels}
 xnor_na out second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={pixels}

@@ -1370,10 +1370,14 @@ benches/column.sp runs the column from power-up with four live pixels, rows 60 t
 end of the level straps, at 1/4, 1, 1 and 4 times the replica's light. They are the extracted
 slice of four abutted tiles (Pixel tile), so their couplings to each other and to the column
 lines are in the run, and each has its own row_if. benches/column_bench.inc adds column_if, the
-level control and the bias generator, and stands the other 60 pixels in as one photoreceptor lit
-at the background that drives A1 and A2 groups of 20 pixels at three strap nodes, as in
-column_loops. The straps are 64 Ohm and 0.5 pF over the column in three segments of 21 rows, the
-slice hanging at the last node. Each column line carries 1 pF besides the slice's own wire, and
+level control and the bias generator, and stands the other 60 pixels in as groups of their
+blocks with every device count multiplied (benches/stand_in.inc, written by tools/stand_in.py
+from ip/): 60 photoreceptors in parallel, lit at the background, drive A1 and A2 groups of 20
+pixels at three strap nodes, and 60 differencer amplifiers, held in reset at vref, feed 60 pairs
+of comparators. The bias lines ib_pr, ib_sf, ib_diff and ib_cmp carry 60 tiles of the extracted
+tile's wiring (22, 41 and 40 fF a tile on ib_sf, ib_diff and ib_cmp), their couplings to each
+other and to en as capacitors between the lines. The straps are 64 Ohm and 0.5 pF over the column
+in three segments of 21 rows, the slice hanging at the last node. Each column line carries 1 pF besides the slice's own wire, and
 each row line 0.2 pF. Until the tile was drawn the live pixels were rows 0, 21, 42 and 63, each
 an extracted chan_core with the schematic handshake.
 
@@ -1404,9 +1408,9 @@ the inputs of the row and column drivers, so every line is driven by transistors
    * - 840 us
      - en low for 60 us, clock stopped
    * - 900 us
-     - wake, 90 us with no step
-   * - 990 us
-     - row 62 x0.8, end at 1020 us
+     - wake, crst released 200 clocks later, 130 us with no step
+   * - 1030 us
+     - row 62 x0.8, end at 1060 us
 
 benches/column_score.py opens a window at each edge of en and where each light change starts. A
 window in which a pixel's light changed by 10% or more needs an event of that row with the
@@ -1414,8 +1418,11 @@ matching polarity and none of the other; an event from any other row fails it, a
 with no such change needs no event. errors counts failed windows. The script also prints
 lost_requests (falls of a row's req_n with no event of that row), the longest time a row's ack
 is high (handshake_max_us), the longest wait from req_n falling to ack falling
-(request_wait_max_us) and the shortest time between two events of one row. The deck prints the
-bench's supply current awake (160 to 195 us) and asleep (870 to 899 us) and its time points.
+(request_wait_max_us) and the shortest time between two events of one row. For the last wake it
+prints wake_settle_us, the time from en rising until a1 and a2 of the four live pixels stay
+within 30 mV of their levels 100 us after crst's release, and wake_events, the events in those
+100 us. The deck prints the bench's supply current awake (160 to 195 us) and asleep (870 to
+899 us) and its time points.
 
 Co-simulation
 ~~~~~~~~~~~~~
@@ -1522,11 +1529,10 @@ events (18 at ss_hot, where the threefold rise fired three times and elsewhere t
 handshake_max_us 1.60, request_wait_max_us 4.20 to 7.48 (ff_hot), event_spacing_min_us 13.2 to
 16.2, and 14,100 to 14,800 time points in 8.4 to 12.0 minutes a run (55.9 minutes in all, ff_hot
 the longest). The supply figures moved by under 0.1 uA, except awake at ff_hot, which read 27.4
-against 26.3 uA. The slice's own coupling between
-neighbours and to the column lines did not change the count of time points. The supply figures are the bench's, not the
-column's: they hold four live pixels, the stand-in's photoreceptor and its 60 pixels' preamps
-(but not their differencers and comparators), the level control, the bias generator, the line
-interface with its two 100 nA references, and the bench's own bias sources.
+against 26.3 uA. The slice's own coupling between neighbours and to the column lines did not
+change the count of time points. In those runs the stand-in held one photoreceptor and 60
+pixels' preamps but not their followers, differencers and comparators, so the supply figures
+were the bench's, not a column's (Bias lines at wake gives the figures with the full stand-in).
 
 CI time
 ~~~~~~~
@@ -1585,3 +1591,73 @@ ada2783, no event came before the first step, both windows were met (four events
 from row 63 from 163 us on, 10 OFF from row 0), and row 0 then missed both windows while it
 was still settling: 3 failed windows, one lost request, 1,080 s. This is finding 24's failing
 case, and the power-up count closes it. It is a run at one corner, not a row.
+
+Bias lines at wake
+~~~~~~~~~~~~~~~~~~
+
+A column fired at every wake. In sleep bias_gen pulled ib_sf to vss and ib_diff and ib_cmp to
+vdd, and at wake each 100 nA reference alone had to bring back a line that carries 64 pixels'
+gates and the line's wiring, several pF. Until the lines returned, the followers were starved and
+the differencers and comparators had no bias, and crst released the column 20 us after en while
+they were still on their way. Every pixel of a column sees the same, so a wake can give a burst
+from the whole column. The channel's wake bench and the tile's wake row have one pixel on the
+lines, and the column bench's stand-in put only photoreceptor, A1 and A2 on the level straps, so
+none of them showed it.
+
+The column bench now stands the other 60 pixels in with their followers, differencer amplifiers
+and comparators (Column bench above), and four rows in signoff/channel.toml hold its last wake to
+the wake rows' limits: column_wake_settle and column_wake_quiet at 10 nA at every corner, and
+their _typical twins at 1 nA at tt, on the runs that the column rows already make. The first run
+on the landed design, at tt and 1 nA with 400 us of sleep before the wake (commit 130ed70), gave
+wake_settle_us 53.5 and wake_events 4: rows 60 to 63 fired ON 27.2 to 32.6 us after crst's
+release, and that window counted as one error.
+
+The fix keeps the lines' voltage through sleep and cuts each pixel's branches instead:
+
+* bias_gen has no sleep switches on ib_sf, ib_diff and ib_cmp. Their references flow through the
+  diodes in sleep, as they flowed through the switches before.
+* The photoreceptor's follower sink XMsk has its drain cut from pr by XMcut (gate en).
+* Each comparator's mirror, sink and gain device stand on a foot switch (gate en).
+* The differencer amplifier's tail is cut by xcut (gate sleep) between xtail and the pair. A foot
+  switch does not do there, because the sleep clamp ties diff to vref and would draw the tail
+  current through xinn into vref, 200 nA a pixel. We saw this on reading the schematic, after the
+  first foot had been drawn, and replaced it before any run.
+
+Every cut sits on the branch side of its bias device, not between the device and its rail. The
+bias device then only loses its Vds in sleep, and its gate charge barely moves at wake. On a
+scratch deck of 128 comparators on one 100 nA diode at tt, a switch between vdd and the bias
+devices kicked vbp_cmp by 182 mV at wake and left 32 mV after 20 us. A switch between xtail
+and the pair, which leaves xtail as the foot does, kicked it by 17 mV with en's coupling to the
+line (-37 mV without) and left 0.7 mV (2.0 mV) after 20 us.
+
+The sink cut lets pr float up in sleep, and at 10 nA that made the sleep hard for ngspice: in
+short runs at ss_hot the sleep took 24 time points a microsecond against 3.5 awake, at about
+170 ms a point, and the column's four runs at 10 nA with 400 us of sleep did not finish within
+signoff's 30 minutes. The column scenario therefore sleeps 60 us, as it did before this change.
+The lines are driven through sleep, so the sleep's length no longer sets how far they have to
+come back. The channel's wake bench still sleeps 400 us.
+
+Keeping the follower biased through sleep instead (no XMcut) was tried first and dropped. It
+cost 10.5 uA more asleep in the column bench (21.0 against 10.5 uA at tt and 1 nA), and with
+ib_sf held and XMsk's drain on pr the power-up from a supply ramp became very slow: a 12 us
+slice took 4,002 Newton iterations for 293 time points, against 747 for 208 in a scratch copy
+with XMcut in series and its gate tied high, and the full runs had not reached their first step
+after 20 minutes. We did not find the cause; a
+scratch copy with the bench's bias currents ramped with the supply was still slow.
+
+Results with the fix:
+
+* Channel wake (signoff sim, extracted core): settle_us 2.57 to 3.49 us (ss_hot) against 2.08
+  to 2.88 us before, no event, so the stretch row stays met.
+* Tile wake (signoff/pixel.toml, extracted tile): 2.13 to 3.48 us over the corners.
+* Channel supply (supply bench, extracted core): awake 4.24 to 4.45 uA and asleep 1.80 to 1.96 uA
+  without the bench references, as before within 0.01 uA.
+* Column (column bench, extracted slice, runs made while working): errors 0, no lost request
+  and no event in the quiet window at tt (1 nA and 10 nA), ss_cold, ss_hot and ff_hot, with
+  wake_settle_us from 7.2 (ss_hot) to 14.3 us (tt, 1 nA). The run at ff_cold did not finish within
+  30 minutes. The clean-clone run's figures are in the table below.
+
+What is left of the column's wake_settle is the level loops with 64 pixels on their lines, not
+the bias lines. A short run at tt and 1 nA with the follower left biased through sleep gave
+17.1 us against 16.8 us with the cut, and the slowest output is a2 of the pixel at 1/4 of the
+replica. We did not look further into it.

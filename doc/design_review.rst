@@ -522,3 +522,9 @@ notes (Column controller, Handshake and line interface, Column bench).
      - column_dark at tt and 10 pA (pixels at 1/4, 1, 1 and 4): with the 5 ms count, no event
        before the first step and no failed window; with the bench's 100 us count, row 63 fired
        ON and row 0 OFF from 163 us on (design notes, Column bench). A run at tt only, not a row.
+   * - 47
+     - A column's bias lines slept at the rails, and their 100 nA references brought them back
+       after crst's release, so every pixel fired at wake.
+     - serious
+     - Lines held through sleep; each pixel cuts its own branches.
+     - The column_wake rows.

@@ -19,10 +19,8 @@ XMa2b sp2 sp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 ad=11.6 as=11.6
 
 * SLEEP SWITCHES
 * Each switch takes the bench current while en is low, so every mirror fed from the pin is off.
-* ib_pr has none, because the photoreceptors keep their operating point through sleep.
-XSdiff ib_diff en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep
-XScmp ib_cmp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep
-XSsf ib_sf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep
+* ib_pr, ib_sf, ib_diff and ib_cmp have none: their lines carry the gates of a whole column and
+* keep their voltage through sleep, while each pixel cuts its own branches.
 XSlc ib_lc en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep
 XSa1 ib_a1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep
 XSa2 ib_a2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep

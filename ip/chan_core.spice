@@ -1,12 +1,12 @@
 .subckt chan_core pd en rst on off vbp_pr vbn_sf vldc1 vldc2 vbp_diff vbp_cmp vref von voff pr a1 a2 diff vdd vss
 
 * SIGNAL CHAIN
-Xpr pd amp amp pr vbp_pr vbn_sf vdd vss photoreceptor
+Xpr pd amp amp pr vbp_pr vbn_sf en vdd vss photoreceptor
 Xa1 pr a1 vldc1 vdd vss preamp
 Xa2 a1 a2 vldc2 vdd vss preamp
 Xdiff a2 diff vref hold holdb sleep vbp_diff vdd vss differencer
-Xon von diff on hold vbp_cmp vdd vss comparator ; fires when diff falls below von
-Xoff diff voff off hold vbp_cmp vdd vss comparator ; fires when diff rises above voff
+Xon von diff on hold vbp_cmp en vdd vss comparator ; fires when diff falls below von
+Xoff diff voff off hold vbp_cmp en vdd vss comparator ; fires when diff rises above voff
 
 * HOLD LOGIC
 * holdb = not (rst or not en). The differencer opens its reset switch on holdb's rising edge and

@@ -1,13 +1,19 @@
 * AMPLIFIER
 * The output is on the inn side, so fg rising pulls out down.
-.subckt differencer_amp inn inp out vbp vdd vss
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two bias units, 200 nA
+.subckt differencer_amp inn inp out vbp sleep vdd vss
+xtail tail_bias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two bias units, 200 nA
 xinp mirror inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide for weak inversion, long for gain
 xinn out inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xinp
 xmirror_low mirror_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ self-cascode lower half
 xmirror_high mirror mirror mirror_mid vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ self-cascode upper half, eight times the aspect
 xsink_low sink_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmirror_low
 xsink_high out mirror sink_mid vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmirror_high
+
+* SLEEP CUT
+* xcut opens the tail in sleep while vbp keeps its voltage, so xtail sits with no current and its
+* gate charge barely moves at wake. A foot switch would not do, because the sleep clamp holds
+* diff at vref and would draw the tail current through xinn.
+xcut tail sleep tail_bias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long against leakage in sleep, under 15 mV at 200 nA
 .ends differencer_amp
 
 * CAPACITORS AND SWITCHES
@@ -66,6 +72,6 @@ xsleep diff sleep vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * DIFFERENCER
 * hold is an output: it follows holdb inverted, and falls only once xreset_fg has opened.
 .subckt differencer a2 diff vref hold holdb sleep vbp vdd vss
-xamp fg vref diff vbp vdd vss differencer_amp
+xamp fg vref diff vbp sleep vdd vss differencer_amp
 xnetwork a2 fg diff vref hold holdb sleep vbp vdd vss differencer_network
 .ends differencer

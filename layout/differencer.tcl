@@ -82,13 +82,19 @@ proc draw_differencer {prefix x0 y0} {
     # TAIL AND STARVE ROW
     differencer::dev tail   $pmos  0.3  7.3 [list w 1 l 4 nf 2 {*}$ring viagl 100]
     differencer::dev starve $pmos 10.02 7.3 [list w 1 l 4 nf 1 {*}$ring]
+    differencer::dev cut    $pmos 15.45 7.3 [list w 1 l 0.5 nf 1 {*}$ring]
 
-    differencer::track 6.35 {tail.sd1} "" 15.45
+    differencer::track 6.35 {tail.sd1 cut.sd0}
+    differencer::track 6.35 {cut.sd1} "" 17.6
     differencer::track 6.95 {starve.sd1} "" 21.25
     differencer::track 7.55 {tail.b tail.sd0 tail.sd2 starve.sd0} "" 20.4
     differencer::track 9.95 {tail.g starve.g} "" 18.15
+    differencer::track 10.55 {cut.g} "" 22.45
+    # xcut's gate drops to 5.15 at x 22.45 and runs under the reset N row to the sleep lane,
+    # because the N row's gate tracks block 10.45.
+    differencer::track 5.15 {} 22.45 31.5
     differencer::jumper 10.02 5.75 10.55
-    differencer::jumper 15.45 6.35 11.15
+    differencer::jumper 17.6 6.35 11.15
 
     # INPUT PAIR
     differencer::dev inp $plvt 0.3  11.5 [list w 6 l 6 nf 1 {*}$ring viagl 100]
@@ -96,7 +102,7 @@ proc draw_differencer {prefix x0 y0} {
     differencer::paint metal1 0.185 9.5 0.415 11.6
 
     differencer::track 10.55 {inp.sd1} 10.02
-    differencer::track 11.15 {inp.sd0 inn.sd0} "" 15.45
+    differencer::track 11.15 {inp.sd0 inn.sd0} "" 17.6
     differencer::track 11.75 {inn.sd1} 10.0 18.85
 
     # C1 AND C2 ARRAY
@@ -223,6 +229,7 @@ proc draw_differencer {prefix x0 y0} {
     differencer::lane 19.55 0 19.95 {19.75}                            ;# vref
     differencer::lane 20.4 0 12.45 {7.55 12.25} 0.6                    ;# vdd
     differencer::lane 21.25 6.75 11.25 {6.95 11.05}                    ;# starve
+    differencer::lane 22.45 4.95 10.75 {5.15 10.55}                    ;# sleep
     differencer::lane 23.7 7.35 22.15 {7.55 10.45 11.65 14.7 21.95}    ;# hold_fast
     differencer::lane 25.0 6.75 21.55 {6.95 9.85 11.05 14.1 21.35}     ;# release
     differencer::lane 25.9 0 6.55 {0.6 6.35} 0.6                       ;# vss
@@ -230,7 +237,7 @@ proc draw_differencer {prefix x0 y0} {
     differencer::lane 28.3 15.1 18.15 {15.3 17.95}                     ;# diff
     differencer::lane 28.9 6.75 14.3 {6.95 9.85 11.05 14.1}            ;# fast2
     differencer::lane 30.8 6.75 14.9 {6.95 10.45 11.65 14.7}           ;# fast1
-    differencer::lane 31.5 0 21.55 {21.35}                             ;# sleep
+    differencer::lane 31.5 0 21.55 {5.15 21.35}                        ;# sleep
     differencer::lane 32.7 0 14.3 {9.85 14.1}                          ;# holdb
 
     # ACCESS POINTS

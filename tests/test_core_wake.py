@@ -57,20 +57,25 @@ def test_bias_sources_step_at_both_en_edges():
     assert levels == [0.5, 0.5, 1.5, 1.5, 0.5]
 
 
-def sleep_points(vbn_sf, vbp_diff):
-    points = {(pin, state): 0.7 for pin in core_wake.BIAS_PINS for state in ("awake", "asleep")}
-    points[("vbn_sf", "asleep")] = vbn_sf
+def sleep_points(vldc2=0.2, vbp_diff=0.75):
+    points = {(pin, state): 0.75 for pin in core_wake.BIAS_PINS for state in ("awake", "asleep")}
+    points[("vldc1", "awake")] = points[("vldc2", "awake")] = 1.08
+    points[("vldc1", "asleep")] = 1.3
+    points[("vldc2", "asleep")] = vldc2
     points[("vbp_diff", "asleep")] = vbp_diff
-    points[("vbp_cmp", "asleep")] = 1.8
     return points
 
 
-def test_sleep_levels_pass_when_the_bias_is_off():
-    core_wake.check_sleep(sleep_points(0.0003, 1.799), 1.8)
+def test_sleep_levels_pass_with_lines_cut_and_bias_held():
+    core_wake.check_sleep(sleep_points(), 1.8)
 
 
 def test_awake_values_left_in_sleep_fail():
-    with pytest.raises(core_wake.BenchError, match="vbn_sf"):
-        core_wake.check_sleep(sleep_points(0.59, 1.799), 1.8)
+    with pytest.raises(core_wake.BenchError, match="vldc2"):
+        core_wake.check_sleep(sleep_points(vldc2=1.07), 1.8)
+
+
+@pytest.mark.parametrize("vbp_diff", [0.73, 0.77, 1.8])
+def test_bias_line_that_moves_in_sleep_fails(vbp_diff):
     with pytest.raises(core_wake.BenchError, match="vbp_diff"):
-        core_wake.check_sleep(sleep_points(0.0003, 0.75), 1.8)
+        core_wake.check_sleep(sleep_points(vbp_diff=vbp_diff), 1.8)

@@ -35,7 +35,7 @@ def test_every_count_is_multiplied_by_pixels():
 
 def test_generated_groups_follow_the_blocks():
     text = stand_in.netlist()
-    assert ".subckt comparator_group inp inn out hold vbp vdd vss pixels=1" in text
+    assert ".subckt comparator_group inp inn out hold vbp en vdd vss pixels=1" in text
     assert "xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m={2*pixels}" in text
     assert text.count(".ends ") == len(stand_in.BLOCKS)
 

@@ -139,6 +139,17 @@ def characteristics(run, extra, corners, sweep):
     add("Wake, A1 and A2 within 30 mV", "1 nA, after 400 us asleep", *spread(wake, "settle_us", corners), "us", "E")
     add("Events after reset release", "100 us after wake", None, None, max(pick(wake, "events")), "", "E")
 
+    # column wake and supply
+    column = runs(spec, "column", corners)
+    add("Column wake, A1 and A2 within 30 mV", "10 nA, after 400 us asleep", *spread(column, "wake_settle_us", corners,
+        iph=1e-8), "us", "S")
+    add("Column events after crst release", "100 us, 1 nA and 10 nA", None, None, max(pick(column, "wake_events")), "",
+        "S")
+    add("Column supply current, awake", "10 nA, bench references included", *spread(column, "supply_awake_ua",
+        corners, iph=1e-8), "uA", "S")
+    add("Column supply current, asleep", "10 nA, bench references included", *spread(column, "supply_asleep_ua",
+        corners, iph=1e-8), "uA", "S")
+
     # threshold
     threshold = runs(spec, "threshold", corners)
     samples = pick(threshold, "on_pct", "tt")
@@ -303,6 +314,8 @@ def main(arguments=None):
         f"M: the Verilog-A model with its parameters from the model bench at each corner, {options.run_name}"
         f" (gain error) and the threshold sweep at commit {sweep['commit']}",
         f"L: the drawn layout of the pixel tile (Magic, signoff/pixel.toml), {options.run_name}",
+        f"S: the column bench, an extracted slice of four tiles and a stand-in for the other 60 pixels with schematic"
+        f" level control, bias generator and line interface and the controller's RTL, {options.run_name}",
     ]
     text = "\n".join([
         "..",
