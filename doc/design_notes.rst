@@ -1612,7 +1612,7 @@ on the landed design, at tt and 1 nA with 400 us of sleep before the wake (commi
 wake_settle_us 53.5 and wake_events 4: rows 60 to 63 fired ON 27.2 to 32.6 us after crst's
 release, and that window counted as one error.
 
-The fix keeps the lines' voltage through sleep and cuts each pixel's branches instead:
+The first cut keeps the lines' voltage through sleep and cuts each pixel's branches instead:
 
 * bias_gen has no sleep switches on ib_sf, ib_diff and ib_cmp. Their references flow through the
   diodes in sleep, as they flowed through the switches before.
@@ -1639,23 +1639,30 @@ come back. The channel's wake bench still sleeps 400 us.
 
 Keeping the follower biased through sleep instead (no XMcut) was tried first and dropped. It
 cost 10.5 uA more asleep in the column bench (21.0 against 10.5 uA at tt and 1 nA), and with
-ib_sf held and XMsk's drain on pr the power-up from a supply ramp became very slow: a 12 us
-slice took 4,002 Newton iterations for 293 time points, against 747 for 208 in a scratch copy
-with XMcut in series and its gate tied high, and the full runs had not reached their first step
-after 20 minutes. We did not find the cause; a
-scratch copy with the bench's bias currents ramped with the supply was still slow.
+ib_sf held and XMsk's drain on pr the power-up from a supply ramp became very slow: at ss_hot
+and 10 nA the first 100 us took 2,561 time points and 9 minutes, against 708 points and 35 s in
+a scratch copy with XMcut in series and its gate tied high, most of them in the first 40 us, and
+the full runs had not reached their first step after 20 minutes. We did not find the cause.
 
-Results with the fix:
+Results with the sink cut, clean-clone ``bash .ci/run`` at commit 673a2c5 (SIGNOFF FAIL):
 
-* Channel wake (signoff sim, extracted core): settle_us 2.57 to 3.49 us (ss_hot) against 2.08
-  to 2.88 us before, no event, so the stretch row stays met.
-* Tile wake (signoff/pixel.toml, extracted tile): 2.13 to 3.48 us over the corners.
-* Channel supply (supply bench, extracted core): awake 4.24 to 4.45 uA and asleep 1.80 to 1.96 uA
-  without the bench references, as before within 0.01 uA.
-* Column (column bench, extracted slice, runs made while working): errors 0, no lost request
-  and no event in the quiet window at tt (1 nA and 10 nA), ss_cold, ss_hot and ff_hot, with
-  wake_settle_us from 7.2 (ss_hot) to 14.3 us (tt, 1 nA). The run at ff_cold did not finish within
-  30 minutes. The clean-clone run's figures are in the table below.
+* Column (column bench, extracted slice): errors 0, no lost request and no event in the quiet
+  window at tt (1 nA and 10 nA), ss_cold, ss_hot and ff_hot, with wake_settle_us 7.22 (ss_hot),
+  9.24 (ss_cold), 10.40 (tt, 10 nA), 11.67 (ff_hot) and 14.29 us (tt, 1 nA), and 79.2 to 83.1 uA
+  awake and 10.5 to 11.5 uA asleep, bench references and line interface included. The run at
+  ff_cold did not finish within the bench's 75 minutes.
+* function_typical failed at 10 pA, and local_range at k = 1/4 at every corner. Each had ON
+  events in the power-up window (40 to 400 us), which the landed design did not have, but for
+  local_range at ss_cold, which missed its OFF event in the -20% window. The cause is not found
+  yet. Both scenarios start from a supply ramp with en low, when the sink cut now lets pr float
+  while the bias lines are already up.
+* Channel wake 2.57 to 3.49 us (ss_hot) against 2.08 to 2.88 us before, no event; the tile's wake
+  2.13 to 3.48 us (signoff/pixel.toml); the channel's supply awake 4.24 to 4.45 uA and asleep
+  1.80 to 1.96 uA without the bench references, as before within 0.01 uA.
+
+So the sink cut does not stand. The next cut keeps the follower biased through sleep, as the
+architecture's power table counts it (0.2 uA a pixel asleep), which holds pr as well, and must
+first get its power-up through ngspice at a usable pace.
 
 What is left of the column's wake_settle is the level loops with 64 pixels on their lines, not
 the bias lines. A short run at tt and 1 nA with the follower left biased through sleep gave

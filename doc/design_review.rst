@@ -527,4 +527,4 @@ notes (Column controller, Handshake and line interface, Column bench).
        after crst's release, so every pixel fired at wake.
      - serious
      - Lines held through sleep; each pixel cuts its own branches.
-     - The column_wake rows.
+     - Open: the column_wake rows; the first cut breaks the power-up windows.

@@ -2,6 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from generated import write_or_check
+
 ROWS = 64
 OUTPUT = Path(__file__).resolve().parents[1] / "ip" / "column.spice"
 
@@ -45,14 +47,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="column_netlist.py")
     parser.add_argument("--check", action="store_true", help="exit 1 if ip/column.spice differs from the generator")
     options = parser.parse_args(arguments)
-    text = netlist()
-    if options.check:
-        if not OUTPUT.is_file() or OUTPUT.read_text() != text:
-            print(f"column_netlist.py: {OUTPUT} is not what the generator writes", file=sys.stderr)
-            return 1
-        return 0
-    OUTPUT.write_text(text)
-    return 0
+    return write_or_check(OUTPUT, netlist(), "column_netlist.py", options.check)
 
 
 if __name__ == "__main__":

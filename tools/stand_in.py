@@ -3,6 +3,8 @@ import re
 import sys
 from pathlib import Path
 
+from generated import write_or_check
+
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "benches" / "stand_in.inc"
 
@@ -93,13 +95,7 @@ def main(arguments=None):
     except StandInError as error:
         print(f"stand_in.py: {error}", file=sys.stderr)
         return 1
-    if options.check:
-        if not OUTPUT.is_file() or OUTPUT.read_text() != text:
-            print(f"stand_in.py: {OUTPUT} is not what the generator writes", file=sys.stderr)
-            return 1
-        return 0
-    OUTPUT.write_text(text)
-    return 0
+    return write_or_check(OUTPUT, text, "stand_in.py", options.check)
 
 
 if __name__ == "__main__":

@@ -16,9 +16,7 @@ stacked weak-inversion diode loads, so its gain (1.6 to 1.85) does not follow it
 pixel at 1/4 to 4 times the replica's light works as one at the replica's light. A capacitive
 differencer (C1/C2 = 14) amplifies the change since the last reset, and two comparators detect ON
 and OFF. The bench resets the differencer after each event. The photoreceptors stay biased while
-the channel sleeps, so a wake does not disturb them. The bias lines keep their voltage through
-sleep too, while en cuts each pixel's follower sink, differencer and comparators, so a column of
-64 pixels wakes as fast as one. Each level loop drives its vldc line through
+the channel sleeps, so a wake does not disturb them. Each level loop drives its vldc line through
 a PMOS line driver, so one level control holds the lines of one pixel or of a column of 64; the
 driver's gate keeps its voltage through sleep.
 
@@ -235,14 +233,11 @@ doc/design_notes.rst gives the matching and each DRC, LVS and extraction failure
   PMOS driver whose gate holds its voltage through sleep, and the column_loops rows hold the
   loops with 64 pixels on the lines. The lines carry 5 to 20 uA with the rest of the column at
   1/2 to 2 times the replica (column_loops, schematic level control).
-- The photoreceptors' loop amplifiers are not cut by en, so the channel draws their bias in
-  sleep (two of 0.1 uA each), and so does the line drivers' gate preset (1.5 uA for the level
-  control). The references of ib_pr, ib_sf, ib_diff and ib_cmp also flow in sleep, through the
-  bias generator's diodes, which hold the lines that a column's 64 pixels share. A bias source
-  that is switched off in sleep would bring those lines back at its own pace, tens of
-  microseconds for a column.
-- After power-up, allow about five photoreceptor time constants of the darkest pixel,
-  Cm n UT / iph with Cm = 72 fF (about 50 us at 0.25 nA), before the first reset release.
+- The photoreceptors are not cut by en, so the channel draws their bias in sleep (two loop
+  amplifiers of 0.1 uA each and the ib_pr reference), and so does the line drivers' gate preset
+  (1.5 uA for the level control). After power-up, allow about five
+  photoreceptor time constants of the darkest pixel, Cm n UT / iph with Cm = 72 fF (about 50 us at
+  0.25 nA), before the first reset release.
 
 - The column's power-up count, POWERUP_CYCLES, must cover five photoreceptor time constants of
   the darkest pixel the column serves. With the default 5 ms the column started cleanly at 10 pA
