@@ -1375,8 +1375,8 @@ blocks with every device count multiplied (benches/stand_in.inc, written by tool
 from ip/): 60 photoreceptors in parallel, lit at the background, drive A1 and A2 groups of 20
 pixels at three strap nodes, and 60 differencer amplifiers, held in reset at vref, feed 60 pairs
 of comparators. The bias lines ib_pr, ib_sf, ib_diff and ib_cmp carry 60 tiles of the extracted
-tile's wiring (22, 41 and 40 fF a tile on ib_sf, ib_diff and ib_cmp), their couplings to each
-other and to en as capacitors between the lines. The straps are 64 Ohm and 0.5 pF over the column
+tile's wiring as extracted before the sleep cuts were drawn (22, 41 and 40 fF a tile on ib_sf,
+ib_diff and ib_cmp), their couplings to each other and to en as capacitors between the lines. The straps are 64 Ohm and 0.5 pF over the column
 in three segments of 21 rows, the slice hanging at the last node. Each column line carries 1 pF besides the slice's own wire, and
 each row line 0.2 pF. Until the tile was drawn the live pixels were rows 0, 21, 42 and 63, each
 an extracted chan_core with the schematic handshake.
@@ -1641,8 +1641,7 @@ Keeping the follower biased through sleep instead (no XMcut) was tried first and
 cost 10.5 uA more asleep in the column bench (21.0 against 10.5 uA at tt and 1 nA), and with
 ib_sf held and XMsk's drain on pr the power-up from a supply ramp became very slow: at ss_hot
 and 10 nA the first 100 us took 2,561 time points and 9 minutes, against 708 points and 35 s in
-a scratch copy with XMcut in series and its gate tied high, most of them in the first 40 us, and
-the full runs had not reached their first step after 20 minutes. We did not find the cause.
+a scratch copy with XMcut in series and its gate tied high, and the full runs had not reached their first step after 20 minutes. We did not find the cause.
 
 Results with the sink cut, clean-clone ``bash .ci/run`` at commit 673a2c5 (SIGNOFF FAIL):
 

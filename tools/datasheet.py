@@ -141,7 +141,7 @@ def characteristics(run, extra, corners, sweep):
 
     # column wake and supply
     column = runs(spec, "column", corners)
-    add("Column wake, A1 and A2 within 30 mV", "10 nA, after 400 us asleep", *spread(column, "wake_settle_us", corners,
+    add("Column wake, A1 and A2 within 30 mV", "10 nA, after 60 us asleep", *spread(column, "wake_settle_us", corners,
         iph=1e-8), "us", "S")
     add("Column events after crst release", "100 us, 1 nA and 10 nA", None, None, max(pick(column, "wake_events")), "",
         "S")
