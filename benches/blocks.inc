@@ -6,7 +6,7 @@ Xbias en en_b ib_pr ib_sf ib_a1 ib_a2 ib_lc ib_diff ib_cmp vdd 0 bias_gen
 * PIXEL, BROKEN AT THE GATE OF MFB
 * Its preamps sit on line1 and line2, which the deck joins to vldc1 and vldc2 directly or
 * through the column's straps.
-Xpr pd y_pr x_pr pr ib_pr ib_sf en vdd 0 photoreceptor
+Xpr pd y_pr x_pr pr ib_pr ib_sf vdd 0 photoreceptor
 Vbreak_pr x_pr y_pr dc 0 ac 0
 Iinject_pr 0 x_pr dc 0 ac 0
 Xa1 pr a1 line1 vdd 0 preamp
@@ -46,7 +46,7 @@ Cw_diff diff 0 56f
 
 * LEVEL CONTROL, BROKEN AT EACH OTA OUTPUT
 * A flat copy of level_ctrl, kept in step with it, because the OTA outputs are inside it.
-Xpr_rep pd_rep amp_rep amp_rep pr_rep ib_pr ib_sf en vdd 0 photoreceptor
+Xpr_rep pd_rep amp_rep amp_rep pr_rep ib_pr ib_sf vdd 0 photoreceptor
 Xa1_rep pr_rep a1_rep vldc1 vdd 0 preamp
 Xa2_rep a1_rep a2_rep vldc2 vdd 0 preamp
 Xota1 a1_rep ib_a1 y_lc1 ib_lc vdd 0 lc_ota

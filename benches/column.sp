@@ -60,10 +60,11 @@ Vstim_col stim_col 0 {kcol*iph}
 .csparam asleep_from={t_wake-30u}
 .csparam asleep_to={t_wake-1u}
 
-* Looser tolerances than the channel's benches, and KLU, cut the time points of each handshake
-* about sevenfold and the time of each point by a third. The events and handshake times of a 300 us slice
-* at tt agree with the channel's tolerances within 2%.
-.options reltol=1e-3 chgtol=1e-15 klu
+* Looser tolerances than the channel's benches cut the time points of each handshake about
+* sevenfold. The events and handshake times of a 300 us slice at tt agree with the channel's
+* tolerances within 2%. The default sparse solver, not KLU: with KLU the solution jittered by tens
+* of uV on nodes of the differencer and comparators, and the run took four times the time points.
+.options reltol=1e-3 chgtol=1e-15
 .tran 0.29u {t_end} 0 0.29u
 .control
 set wr_singlescale

@@ -37,7 +37,7 @@ Xslice pd0 pd1 pd2 pd3 ack0 ack1 ack2 ack3 req_n0 req_n1 req_n2 req_n3 en cack c
 * of 20 pixels at each strap node past the foot. Sixty differencer amplifiers, held in reset at
 * vref, and their comparators load ib_diff and ib_cmp as the pixels' bias devices do. en cuts
 * them in sleep, the amplifiers through 60 copies of chan_core's sleep inverter.
-Xpr_col pd_col amp_col amp_col pr_col ib_pr ib_sf en vdd 0 photoreceptor_group pixels=60
+Xpr_col pd_col amp_col amp_col pr_col ib_pr ib_sf vdd 0 photoreceptor_group pixels=60
 Xa1_col1 pr_col a1_col1 strap1_21 vdd 0 preamp_group pixels=20
 Xa1_col2 pr_col a1_col2 strap1_42 vdd 0 preamp_group pixels=20
 Xa1_col3 pr_col a1_col3 strap1_63 vdd 0 preamp_group pixels=20

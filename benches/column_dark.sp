@@ -29,7 +29,7 @@ Vstim_col stim_col 0 {kcol*iph}
 .model ctl d_cosim simulation="ivlng" delay=1u sim_args=["$ROOT/build/logic/column_cosim_dark.vvp"]
 
 * tolerances and solver as in the column bench
-.options reltol=1e-3 chgtol=1e-15 klu
+.options reltol=1e-3 chgtol=1e-15
 .tran 0.95u {t_end} 0 0.95u
 .control
 set wr_singlescale

@@ -12,7 +12,7 @@ Vstim_col stim_col 0 {kcol*iph}
 Bph_col pd_col 0 I = v(stim_col)
 Bdark_col pd_col 0 I = 0.5p*pow(2, (temper - 70)/7)
 Cpd_col pd_col 0 60f
-Xpr_col pd_col amp_col amp_col pr_col ib_pr ib_sf en vdd 0 photoreceptor
+Xpr_col pd_col amp_col amp_col pr_col ib_pr ib_sf vdd 0 photoreceptor
 Xa1_col1 pr_col a1_col1 strap1_1 vdd 0 preamp_group pixels=16
 Xa1_col2 pr_col a1_col2 strap1_2 vdd 0 preamp_group pixels=16
 Xa1_col3 pr_col a1_col3 strap1_3 vdd 0 preamp_group pixels=16

@@ -2,7 +2,7 @@
 * Each group is a block of ip/ with every device's count multiplied by pixels. ngspice does
 * not carry an instance's m into the kit's device subcircuits, so the count goes on each device.
 
-.subckt photoreceptor_group pd amp fb pr vbp vbn en vdd vss pixels=1
+.subckt photoreceptor_group pd amp fb pr vbp vbn vdd vss pixels=1
 XMfb vdd fb pd vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={pixels}
 XMn amp pd vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.46 as=0.46 pd=3.78 ps=3.78 m={pixels}
 XMp amp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={pixels}
@@ -13,8 +13,7 @@ XMsf3 vdd amp pr vss sky130_fd_pr__nfet_01v8_lvt w=5.33 l=1 ad=1.55 as=1.55 pd=1
 XMsf4 vdd amp pr vss sky130_fd_pr__nfet_01v8_lvt w=5.33 l=1 ad=1.55 as=1.55 pd=11.24 ps=11.24 m={pixels}
 XMsf5 vdd amp pr vss sky130_fd_pr__nfet_01v8_lvt w=5.33 l=1 ad=1.55 as=1.55 pd=11.24 ps=11.24 m={pixels}
 XMsf6 vdd amp pr vss sky130_fd_pr__nfet_01v8_lvt w=5.33 l=1 ad=1.55 as=1.55 pd=11.24 ps=11.24 m={pixels}
-XMsk sink vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={pixels}
-XMcut pr en sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={pixels}
+XMsk pr vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={pixels}
 .ends photoreceptor_group
 
 .subckt preamp_group in out src nw vss pixels=1

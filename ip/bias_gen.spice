@@ -20,7 +20,8 @@ XMa2b sp2 sp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 ad=11.6 as=11.6
 * SLEEP SWITCHES
 * Each switch takes the bench current while en is low, so every mirror fed from the pin is off.
 * ib_pr, ib_sf, ib_diff and ib_cmp have none: their lines carry the gates of a whole column and
-* keep their voltage through sleep, while each pixel cuts its own branches.
+* keep their voltage through sleep. The photoreceptors stay biased, and each pixel's differencer
+* amplifier and comparators cut their own branches.
 XSlc ib_lc en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep
 XSa1 ib_a1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep
 XSa2 ib_a2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, carries only the bench current in sleep

@@ -1,7 +1,7 @@
 .subckt chan_core pd en rst on off vbp_pr vbn_sf vldc1 vldc2 vbp_diff vbp_cmp vref von voff pr a1 a2 diff vdd vss
 
 * SIGNAL CHAIN
-Xpr pd amp amp pr vbp_pr vbn_sf en vdd vss photoreceptor
+Xpr pd amp amp pr vbp_pr vbn_sf vdd vss photoreceptor
 Xa1 pr a1 vldc1 vdd vss preamp
 Xa2 a1 a2 vldc2 vdd vss preamp
 Xdiff a2 diff vref hold holdb sleep vbp_diff vdd vss differencer

@@ -1,7 +1,7 @@
 .subckt level_ctrl pd_rep vldc1 vldc2 vodc1 vodc2 vbp_pr vbn_sf vbn_lc en en_b vdd vss
 
 * REPLICA CHAIN
-Xpr pd_rep amp_rep amp_rep pr_rep vbp_pr vbn_sf en vdd vss photoreceptor
+Xpr pd_rep amp_rep amp_rep pr_rep vbp_pr vbn_sf vdd vss photoreceptor
 Xa1 pr_rep a1_rep vldc1 vdd vss preamp
 Xa2 a1_rep a2_rep vldc2 vdd vss preamp
 

@@ -1,4 +1,4 @@
-.subckt photoreceptor pd amp fb pr vbp vbn en vdd vss
+.subckt photoreceptor pd amp fb pr vbp vbn vdd vss
 
 * FEEDBACK AND LOOP AMPLIFIER
 * amp and fb are separate ports so that a loop bench can break the loop at the gate of Mfb.
@@ -15,10 +15,5 @@ XMsf3 vdd amp pr vss sky130_fd_pr__nfet_01v8_lvt w=5.33 l=1 ad=1.55 as=1.55 pd=1
 XMsf4 vdd amp pr vss sky130_fd_pr__nfet_01v8_lvt w=5.33 l=1 ad=1.55 as=1.55 pd=11.24 ps=11.24
 XMsf5 vdd amp pr vss sky130_fd_pr__nfet_01v8_lvt w=5.33 l=1 ad=1.55 as=1.55 pd=11.24 ps=11.24
 XMsf6 vdd amp pr vss sky130_fd_pr__nfet_01v8_lvt w=5.33 l=1 ad=1.55 as=1.55 pd=11.24 ps=11.24
-XMsk sink vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one bias unit of current, four units of area against flicker noise
-
-* SLEEP CUT
-* The sink's drain opens in sleep while its gate stays on vbn, which keeps its voltage through
-* sleep. Cut at the drain, not the source, so XMsk's gate charge barely moves at wake.
-XMcut pr en sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long against leakage in sleep, under 1 mV at 100 nA
+XMsk pr vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one bias unit of current, four units of area against flicker noise
 .ends photoreceptor

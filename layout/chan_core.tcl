@@ -136,7 +136,7 @@ if {[catch {
         hold     {diff.hold con.hold coff.hold}
         sleep    {h.sleep diff.sleep}
         holdb    {h.holdb diff.holdb}
-        en       {h.en pr.en con.en coff.en}
+        en       {h.en con.en coff.en}
         rst      {h.rst}
         von      {con.inp}
         voff     {coff.inn}

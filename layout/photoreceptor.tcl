@@ -7,13 +7,12 @@ proc draw_photoreceptor {prefix x0 y0} {
     set msf ${prefix}msf
     set mfb ${prefix}mfb
     set mp ${prefix}mp
-    set mcut ${prefix}mcut
     set cm ${prefix}cm
 
     # ROW 1
     # Mn has no contacts on its left ring side, which Msk's right side already covers, and
     # the same goes for Mfb against Msf in row 2.
-    set yb1 [expr {$y0 + 0.4}]     ;# sink
+    set yb1 [expr {$y0 + 0.4}]     ;# pr
     set yb2 [expr {$y0 + 0.9}]     ;# vss (left), amp (right)
     set yrow1 [expr {$y0 + 1.25}]
     lay::dev $msk $n $x0 $yrow1 {w 2 l 8 nf 1 guard 1 topc 1 botc 0 viagl 100}
@@ -30,15 +29,6 @@ proc draw_photoreceptor {prefix x0 y0} {
     lay::dev $mfb $n [lindex $lay::B($msf) 2] $yrow2 {w 2 l 2 nf 1 guard 1 glc 0 topc 1 botc 0}
     lay::dev $mp $p [expr {[lindex $lay::B($mfb) 2] + 0.6}] $yrow2 {w 1 l 4 nf 1 guard 1 topc 1 botc 0 viagl 100}
     set yt1 [expr {[lindex $lay::B($msf) 3] + 0.39}]  ;# amp (left), vbp (right)
-
-    # SLEEP CUT
-    # Mcut fills the room that the tall Msf leaves above Mp, under the MIM, so the block keeps
-    # its size. It stands 0.6 um right of Mfb, as their tap rings would come closer than 0.27 um
-    # at the corner. Its tracks run left from under the plate before metal3 takes them down.
-    set ya1 [expr {[lindex $lay::B($mp) 3] + 0.35}]  ;# sink
-    set ya2 [expr {$ya1 + 0.5}]    ;# pr
-    lay::dev $mcut $n [expr {[lindex $lay::B($mfb) 2] + 0.6}] [expr {$ya2 + 0.35}] {w 0.42 l 0.5 nf 1 guard 1 topc 1 botc 0}
-    set yen [expr {[lindex $lay::B($mcut) 3] + 0.39}]  ;# en
     set top [expr {$yt1 + 0.25}]
 
     # MIM
@@ -54,15 +44,13 @@ proc draw_photoreceptor {prefix x0 y0} {
     # RISER POSITIONS
     set xvss [expr {$x0 + 1.5}]
     set xpr [expr {$x0 + 2.8}]
-    set xsink [expr {$x0 + 4.2}]
     set xvbn [expr {$x0 + 5.6}]
     set xvdd [expr {$x0 + 7.2}]
-    set xen [expr {$x0 + 8.45}]
     set xamp [expr {$px2 - 0.86}]
     set xup [expr {$px1 + 0.6}]
 
     # BELOW ROW 1
-    lay::track $yb1 [list $msk.sd0] "" $xsink
+    lay::track $yb1 [list $msk.sd0] "" $xpr
     lay::track $yb2 [list $msk.b $msk.sd1 $mn.sd0] "" $xvss
     lay::track $yb2 [list $mn.sd1] $xamp
 
@@ -80,18 +68,13 @@ proc draw_photoreceptor {prefix x0 y0} {
     lay::track $yt1 [list $msf.g $mfb.g] "" $xup
     lay::track $yt1 [list $mp.g]
 
-    # AROUND THE CUT
-    lay::track $ya1 [list $mcut.sd0] $xsink
-    lay::track $ya2 [list $msf.sd5 $mcut.sd1]
-    lay::track $yen [list $mcut.g] $xen
-
     # VSS STRAP BETWEEN THE TWO RINGS
     lassign [lindex $lay::T($msk,b) 0] a b c d
     lassign [lindex $lay::T($msf,b) 0] a2 b2 c2 d2
     lay::paint_box metal1 $a $d $c $b2
 
-    # SINK AND AMP RISERS
-    lay::riser $xsink $yb1 $ya1
+    # PR AND AMP RISERS
+    lay::riser $xpr $yb1 $yg3
     lay::riser $xamp $yb2 $yg3
     lay::paint_box metal3 [expr {$xup - 0.2}] [expr {$py2 - 0.5}] [expr {$xup + 0.2}] [expr {$yt1 + 0.2}]
     lay::paint_box via2 [expr {$xup - 0.14}] [expr {$yt1 - 0.14}] [expr {$xup + 0.14}] [expr {$yt1 + 0.14}]
@@ -105,12 +88,11 @@ proc draw_photoreceptor {prefix x0 y0} {
     # ACCESS POINTS
     set vbp_x [expr {([lindex $lay::T($mp,g) 0 0] + [lindex $lay::T($mp,g) 0 2]) / 2.0}]
     lay::access $prefix vss $xvss $yb2 bottom $y0 $top
-    lay::access $prefix pr $xpr $yg3 bottom $y0 $top
+    lay::access $prefix pr $xpr $yb1 bottom $y0 $top
     lay::access $prefix vbn $xvbn $yg1 bottom $y0 $top
     lay::access $prefix vdd $xvdd $yg2 bottom $y0 $top
     lay::access $prefix pd $xpd $yg1 bottom $y0 $top
     lay::access $prefix amp $xamp $yb2 bottom $y0 $top
-    lay::access $prefix en $xen $yen bottom $y0 $top
     lay::access $prefix vbp $vbp_x $yt1 top $y0 $top
     lay::widen $prefix vss $y0 [expr {$yb2 + 0.2}]
     lay::widen $prefix vdd $y0 [expr {$yg2 + 0.2}]

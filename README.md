@@ -16,7 +16,8 @@ stacked weak-inversion diode loads, so its gain (1.6 to 1.85) does not follow it
 pixel at 1/4 to 4 times the replica's light works as one at the replica's light. A capacitive
 differencer (C1/C2 = 14) amplifies the change since the last reset, and two comparators detect ON
 and OFF. The bench resets the differencer after each event. The photoreceptors stay biased while
-the channel sleeps, so a wake does not disturb them. Each level loop drives its vldc line through
+the channel sleeps, so a wake does not disturb them. The bias lines keep their voltage through
+sleep, and the differencer amplifier and the comparators cut their own branches instead. Each level loop drives its vldc line through
 a PMOS line driver, so one level control holds the lines of one pixel or of a column of 64; the
 driver's gate keeps its voltage through sleep.
 
