@@ -221,3 +221,8 @@ Using the channel
   control serves the channel or a column of 64 pixels; the column's level loops keep 93 deg of
   phase margin or more (column_loops, blocks with a stand-in for 63 pixels). The drivers' gate
   preset draws 1.5 uA through sleep.
+* The bias lines of a column keep their voltage through sleep, and each differencer amplifier
+  and comparator cuts its own branch, so the lines are ready when ``crst`` releases the column.
+  The photoreceptors' followers stay biased, which the column's current asleep includes.
+* Keep ``rst`` high for at least 1 us after ``en`` rises. At wake each comparator's gain stage
+  dips for about 0.6 us, and only ``hold`` keeps it off the outputs.

@@ -1453,7 +1453,9 @@ the slice took 464 s, 42 ms a point. With reltol 1e-3 and chgtol 1e-15 it took 3
 handshake times agreed within 2%. Gear integration took more points (3,107 against 2,129 at a
 0.49 us step). The column decks therefore set ``reltol=1e-3 chgtol=1e-15 klu`` for themselves.
 KLU gave the single channel's step bench nothing (83 s against 84 s), and the other benches keep
-the configuration's options.
+the configuration's options. The column decks later dropped KLU again, because with the
+followers biased through sleep it made the solution jitter and the runs four times longer (Bias
+lines at wake).
 
 The column's six runs (tt at 1 nA and 10 nA, the other corners at 10 nA) each took 13,900 to
 14,400 time points and 8.9 to 12.2 minutes (ss_cold the longest) in the clean-clone CI run at
@@ -1566,6 +1568,11 @@ minutes, its faults 6.6 minutes, and each of the column's runs 10.7 to 12.4 minu
 of the same work rose by a third between the two runs, so the machine's own pace sets whether CI
 stays under 30 minutes.
 
+With the column's bias lines held through sleep, the stand-in's 60 pixels of bias devices and the
+column decks on the default solver, the clean-clone run at commit fe19dd3 took 30.0 minutes
+(1,798 s wall, 182 CPU-minutes): the channel's rows 21.5 minutes, its faults 6.2 minutes, and
+each of the column's runs 10.9 to 11.9 minutes (69 minutes in all).
+
 Failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1612,11 +1619,12 @@ on the landed design, at tt and 1 nA with 400 us of sleep before the wake (commi
 wake_settle_us 53.5 and wake_events 4: rows 60 to 63 fired ON 27.2 to 32.6 us after crst's
 release, and that window counted as one error.
 
-The first cut keeps the lines' voltage through sleep and cuts each pixel's branches instead:
+The lines now keep their voltage through sleep, and each pixel cuts its own branches instead:
 
 * bias_gen has no sleep switches on ib_sf, ib_diff and ib_cmp. Their references flow through the
   diodes in sleep, as they flowed through the switches before.
-* The photoreceptor's follower sink XMsk has its drain cut from pr by XMcut (gate en).
+* The photoreceptor's follower stays biased through sleep, as the architecture's power table
+  counts it (0.2 uA a pixel asleep), so pr keeps its level as well as pd.
 * Each comparator's mirror, sink and gain device stand on a foot switch (gate en).
 * The differencer amplifier's tail is cut by xcut (gate sleep) between xtail and the pair. A foot
   switch does not do there, because the sleep clamp ties diff to vref and would draw the tail
@@ -1630,40 +1638,50 @@ devices kicked vbp_cmp by 182 mV at wake and left 32 mV after 20 us. A switch be
 and the pair, which leaves xtail as the foot does, kicked it by 17 mV with en's coupling to the
 line (-37 mV without) and left 0.7 mV (2.0 mV) after 20 us.
 
-The sink cut lets pr float up in sleep, and at 10 nA that made the sleep hard for ngspice: in
-short runs at ss_hot the sleep took 24 time points a microsecond against 3.5 awake, at about
-170 ms a point, and the column's four runs at 10 nA with 400 us of sleep did not finish within
-signoff's 30 minutes. The column scenario therefore sleeps 60 us, as it did before this change.
-The lines are driven through sleep, so the sleep's length no longer sets how far they have to
-come back. The channel's wake bench still sleeps 400 us.
+The first cut also opened the follower's sink in sleep (XMcut, gate en, between pr and XMsk's
+drain) and did not stand. In the clean-clone run at commit 673a2c5, function_typical failed at
+10 pA and local_range at k = 1/4 at every corner, with ON events in the power-up window (40 to
+400 us) and, at ss_cold, a missed OFF event. Both scenarios start from a supply ramp with en low,
+and the cut let pr float until en. With the follower biased through sleep, local_range at
+k = 1/4 and 1 nA gave no failed window at any of the five corners, and function at 10 pA none at
+tt, ten mismatch samples included (signoff sim at commit fe19dd3). The sink cut also made the
+sleep hard for ngspice at 10 nA: at ss_hot 24 time points a microsecond against 3.5 awake, and the
+column's run at ff_cold did not finish within 75 minutes.
 
-Keeping the follower biased through sleep instead (no XMcut) was tried first and dropped. It
-cost 10.5 uA more asleep in the column bench (21.0 against 10.5 uA at tt and 1 nA), and with
-ib_sf held and XMsk's drain on pr the power-up from a supply ramp became very slow: at ss_hot
-and 10 nA the first 100 us took 2,561 time points and 9 minutes, against 708 points and 35 s in
-a scratch copy with XMcut in series and its gate tied high, and the full runs had not reached their first step after 20 minutes. We did not find the cause.
+With the follower biased, the column bench then ran past 75 minutes at ss_hot and ff_cold. The
+cause was the KLU solver, which the column decks had set for speed (Time points and run time).
+In a 100 us slice of the column from power-up at ss_hot and 10 nA, the steady stretch after en
+took about 230 points every 10 us against the 34 that the 0.29 us step gives, each point took
+about 26 Newton iterations, and a quarter of the points were rejected. The solution jittered from point to
+point by 40 to 55 uV (standard deviation) on a2, fg and diff of one live pixel and by 10 mV on
+the floating node between its OFF comparator's two NOR pull-ups. Which pixel jittered, and whether a deck ran slow
+at all, turned on femtofarads of wiring: the same deck with the sink cut put back into this
+layout's netlist was as slow over its first 40 us. Looser LTE control (trtol 20), a higher iteration limit (itl4 30),
+Gear integration, tighter tolerances and 1 GOhm on the NOR nodes did not help, and abstol 1e-11
+cut the points by a third. The default sparse solver took 711 points and 40 s for the slice against 2,561 points
+and 376 s with KLU, with the voltages of the chain, the lines and the loops at 40 and 99 us
+within 0.1 mV of each other. The column decks now use the default solver.
 
-Results with the sink cut, clean-clone ``bash .ci/run`` at commit 673a2c5 (SIGNOFF FAIL):
+Results, column bench (extracted slice, schematic level control, bias generator and line
+interface, controller's RTL), signoff sim at commit fe19dd3, six runs at once, 695 to 735 s and
+14,131 to 14,935 time points each. The clean-clone ``bash .ci/run`` at that commit printed the
+same figures:
 
-* Column (column bench, extracted slice): errors 0, no lost request and no event in the quiet
-  window at tt (1 nA and 10 nA), ss_cold, ss_hot and ff_hot, with wake_settle_us 7.22 (ss_hot),
-  9.24 (ss_cold), 10.40 (tt, 10 nA), 11.67 (ff_hot) and 14.29 us (tt, 1 nA), and 79.2 to 83.1 uA
-  awake and 10.5 to 11.5 uA asleep, bench references and line interface included. The run at
-  ff_cold did not finish within the bench's 75 minutes.
-* function_typical failed at 10 pA, and local_range at k = 1/4 at every corner. Each had ON
-  events in the power-up window (40 to 400 us), which the landed design did not have, but for
-  local_range at ss_cold, which missed its OFF event in the -20% window. The cause is not found
-  yet. Both scenarios start from a supply ramp with en low, when the sink cut now lets pr float
-  while the bias lines are already up.
-* Channel wake 2.57 to 3.49 us (ss_hot) against 2.08 to 2.88 us before, no event; the tile's wake
-  2.13 to 3.48 us (signoff/pixel.toml); the channel's supply awake 4.24 to 4.45 uA and asleep
-  1.80 to 1.96 uA without the bench references, as before within 0.01 uA.
+* errors 0, no lost request and no event in the 100 us after crst's release at tt (1 nA and
+  10 nA), ss_cold, ss_hot, ff_cold and ff_hot
+* wake_settle_us 9.30 (ss_cold), 10.22 (ff_cold), 10.25 (ss_hot), 10.44 (tt, 10 nA), 11.68 (ff_hot)
+  and 12.10 us (tt, 1 nA), with crst released 20.45 us after en
+* supply 79.2 to 83.1 uA awake and 21.0 to 22.1 uA asleep, bench references and line interface
+  included. Asleep is 10.5 uA more than with the sink cut (10.5 to 11.5 uA), the 65 followers'
+  sinks. Each carries 153 to 168 nA in a review deck, not 100 nA, because bias_gen's diode (w=1
+  l=4) is not of the sink's geometry (w=2 l=8). The architecture's power table gives 13 uA for 64
+  pixels asleep (pending as column_sleep_current).
 
-So the sink cut does not stand. The next cut keeps the follower biased through sleep, as the
-architecture's power table counts it (0.2 uA a pixel asleep), which holds pr as well, and must
-first get its power-up through ngspice at a usable pace.
+The channel's wake (wake bench, 400 us asleep) is 1.39 to 2.43 us (ss_hot) against 2.08 to 2.88 us
+in the landed design, with no event, and its supply awake 5.80 to 6.04 uA and asleep 3.71 to 3.87 uA with the
+bench references, 2.14 to 2.26 uA without (signoff sim at commit fe19dd3).
 
-What is left of the column's wake_settle is the level loops with 64 pixels on their lines, not
-the bias lines. A short run at tt and 1 nA with the follower left biased through sleep gave
-17.1 us against 16.8 us with the cut, and the slowest output is a2 of the pixel at 1/4 of the
-replica. We did not look further into it.
+The column's wake_settle (9.3 to 12.1 us) stays well above the channel's (1.4 to 2.4 us). We
+expect it comes from the level loops with 64 pixels on their lines, not from the bias lines. In an
+earlier short run the slowest output was a2 of the pixel at 1/4 of the replica. We did not look
+further into it.

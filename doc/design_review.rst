@@ -523,8 +523,26 @@ notes (Column controller, Handshake and line interface, Column bench).
        before the first step and no failed window; with the bench's 100 us count, row 63 fired
        ON and row 0 OFF from 163 us on (design notes, Column bench). A run at tt only, not a row.
    * - 47
-     - A column's bias lines slept at the rails, and their 100 nA references brought them back
-       after crst's release, so every pixel fired at wake.
+     - Bias lines slept at the rails and came back after crst's release, so the column fired at
+       wake.
      - serious
-     - Lines held through sleep; each pixel cuts its own branches.
-     - Open: the column_wake rows; the first cut breaks the power-up windows.
+     - Lines held through sleep; pixels cut their own branches.
+     - column_wake rows met at every corner (clean-clone run at fe19dd3).
+   * - 48
+     - en couples about 6.9 fF a tile onto vbp_pr, so each en edge kicks the line by about 0.3 V
+       and pd by 0.13 to 0.22 V. A review deck drifted a2 by 20 to 24 mV after wake at 10 pA.
+     - serious
+     - Shield en from vbp_pr and vbp_cmp in the tile.
+     - Open (pending). The column bench at 1 nA and 10 nA gave no event; no run at 10 pA.
+   * - 49
+     - Asleep each follower sink carries 153 to 168 nA, not 100 nA, because bias_gen's diode is
+       not of the sink's geometry: 21 to 22 uA for the column against 13 uA.
+     - minor
+     - Draw bias_gen's follower diode as the sink (w=2 l=8).
+     - Open (pending).
+   * - 50
+     - At wake the comparator's second stage dips for about 0.6 us; only hold masks it, so a
+       channel woken with rst already low would pulse on and off.
+     - minor
+     - Hold rst high at least 1 us after en rises, as crst and the benches do.
+     - Stated in the README's integration notes. Review deck only.

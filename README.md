@@ -95,7 +95,7 @@ POWERUP_CYCLES = 50000):
 
 Figures from ngspice, worst case over the five corners of the specification (tt, ss and ff at
 0 C and 70 C), from `signoff run` on signoff/channel.toml, signoff/crossed.toml and
-signoff/pixel.toml in `bash .ci/run` on a clean clone at commit 9237b9c. The pixel tile
+signoff/pixel.toml in `bash .ci/run` on a clean clone at commit fe19dd3. The pixel tile
 (chan_core and its handshake) and a slice of four tiles are drawn (layout/, `make layout`). The
 channel's benches simulate the extracted chan_core as it sits in the tile, the column bench the
 extracted slice and the tile's wake row the extracted tile (capacitance only, from Magic); the
@@ -106,17 +106,17 @@ the extracted core's node capacitances (benches/blocks.inc); the From column say
 
 | Row | Limit | Worst | At | From |
 |---|---|---|---|---|
-| step_latency (20% step gives its event) | at most 2000 us | 298.5 us | ss_cold, 10 pA, 1.2 | extracted core |
+| step_latency (20% step gives its event) | at most 2000 us | 299.5 us | ss_cold, 10 pA, 1.2 | extracted core |
 | step_polarity (events of the other polarity) | 0 | 0 | every corner and background | extracted core |
 | step_small (events after a 5% step) | 0 | 0 | every corner and background | extracted core |
 | gain (pr to diff) | 27 to 33 dB | 29.76 to 31.90 dB | ff_cold, 10 pA / ff_hot, 10 nA | extracted core |
 | level_a1 (A1 output from its set point) | at most 30 mV | 2.97 mV | ff_cold | extracted core |
 | level_a2 (A2 output from its set point) | at most 30 mV | 2.97 mV | ff_cold | extracted core |
-| wake_settle (enable to A1, A2 within 30 mV, 1 nA) | at most 20 us | 2.88 us | ss_hot | extracted core |
+| wake_settle (enable to A1, A2 within 30 mV, 1 nA) | at most 20 us | 2.43 us | ss_hot | extracted core |
 | wake_quiet (events after reset release) | 0 | 0 | every corner | extracted core |
-| wake_settle_fast (stretch) | at most 5 us | 2.88 us | ss_hot | extracted core |
-| threshold_sigma (ON threshold, 30 samples) | at most 3% | 0.70% | tt | extracted core |
-| supply_current (awake at 1 nA, bench currents included) | at most 25 uA | 5.91 uA | tt | extracted core |
+| wake_settle_fast (stretch) | at most 5 us | 2.43 us | ss_hot | extracted core |
+| threshold_sigma (ON threshold, 30 samples) | at most 3% | 0.58% | tt | extracted core |
+| supply_current (awake at 1 nA, bench currents included) | at most 25 uA | 5.92 uA | tt | extracted core |
 | photoreceptor_phase_margin | at least 45 deg | 68.0 deg | ff_cold, 10 nA | blocks |
 | level1_phase_margin | at least 45 deg | 89.7 deg | ff_hot, 10 nA | blocks |
 | level2_phase_margin | at least 45 deg | 93.5 deg | ff_hot, 10 nA | blocks |
@@ -128,17 +128,19 @@ the extracted core's node capacitances (benches/blocks.inc); the From column say
 | column_level2_phase_margin (64 pixels on the line) | at least 45 deg | 93.2 deg | ff_hot, 10 pA | blocks and stand-in |
 | local_range (project row: pixel at 1/4 and 4 times the replica, 1 nA) | 0 failed windows | 0 | every corner | extracted core |
 | function_mismatch (project row: 10 mismatch samples, 1 nA) | 0 failed windows | 0 | tt | extracted core |
-| threshold_sigma_ff_cold (project row: as threshold_sigma at ff_cold) | at most 3% | 0.89% | ff_cold | extracted core |
+| threshold_sigma_ff_cold (project row: as threshold_sigma at ff_cold) | at most 3% | 0.74% | ff_cold | extracted core |
 | threshold_stray_events (project row: events off the threshold ramp, 30 samples) | 0 | 0 | tt and ff_cold | extracted core |
 | local_level1_phase_margin (project row: k = 1/4 and 4) | at least 45 deg | 90.9 deg | ff_hot, k = 1/4 | blocks |
 | local_level2_phase_margin (project row: k = 1/4 and 4) | at least 45 deg | 90.5 deg | ff_hot, k = 4 | blocks |
 | noise_margin (project row: 5% step to threshold, in rms noise) | at least 5 | **2.24, unmet** | ff_hot, 1 nA | blocks |
 | model_chain_gain (project row: the model's own gain, pr to diff) | 27 to 33 dB | 29.72 to 31.95 dB | ff_cold / ff_hot | model |
 | gain_crossed (fs at 1.62 V, 0 C and 70 C, 10 pA) | 27 to 33 dB | 27.87 dB | fs_cold_lv | extracted core |
-| step rows at the same crossings, 10 pA | as the step rows | 416.7 us, 0, 0 | fs_cold_lv | extracted core |
-| wake_settle of the pixel tile alone (signoff/pixel.toml) | at most 20 us | 2.96 us | ss_hot | extracted tile |
+| step rows at the same crossings, 10 pA | as the step rows | 420.1 us, 0, 0 | fs_cold_lv | extracted core |
+| wake_settle of the pixel tile alone (signoff/pixel.toml) | at most 20 us | 1.47 us | ss_hot | extracted tile |
 | column_function_typical (failed windows, column from power-up, 1 nA and 10 nA) | 0 | 0 | tt | extracted slice of four tiles, schematic line interface, RTL |
 | column_function_corners (failed windows, column from power-up, 10 nA) | 0 | 0 | every corner | extracted slice of four tiles, schematic line interface, RTL |
+| column_wake_settle (project row: enable to A1, A2 within 30 mV after 60 us asleep, 10 nA at every corner and 1 nA at tt) | at most 20 us | 12.10 us | tt, 1 nA | extracted slice of four tiles, schematic line interface, RTL |
+| column_wake_quiet (project row: events in the 100 us after crst's release) | 0 | 0 | every corner | extracted slice of four tiles, schematic line interface, RTL |
 | logic_bench (the controller's self-checking bench, 1731 events) | 0 failures | 0 | no corner | RTL |
 | logic_reset (unknown outputs after reset, idle inputs) | 0 | 0 | no corner | RTL only; the flow's netlist is not built yet |
 
@@ -149,7 +151,11 @@ with the controller's RTL in Icarus through d_cosim. In every run it reported ev
 pixel that stepped by 20%, and nothing else, with no lost request. One event's handshake held ack
 high 1.60 us in the bench, of which about 0.6 us is the bench's bridge delay (estimated from runs
 with 200 and 300 ns of delay), and a row served
-fourth in a window where all four pixels fired waited 7.48 us at most (ff_hot). From power-up at
+fourth in a window where all four pixels fired waited 7.55 us at most (ff_hot). After 60 us
+asleep the column woke with no event in the 100 us after crst's release, and A1 and A2 of the
+live pixels came within 30 mV 9.30 to 12.10 us after en (the column_wake rows), while crst
+released the column 20.45 us after en. The bench drew 79.2 to 83.1 uA awake and 21.0 to 22.1 uA
+asleep at 10 nA, bench references and line interface included. From power-up at
 10 pA with the controller's own 5 ms count the column also started cleanly (column_dark, tt, a
 run in doc/design_notes.rst, Column bench). The planted controller fault, a stuck round-robin
 pointer, is caught by logic_bench. The controller has not been through the flow yet, so the
@@ -163,13 +169,13 @@ signoff/crossed.toml end in SIGNOFF PASS. Only a last line of SIGNOFF PASS is si
 two units (drawn in the layout and the schematic) by the gain row and by the model's own gain,
 swapped level OTA inputs by level_a1, a stuck round-robin pointer in the controller by
 logic_bench, and an open C1 unit in the layout by LVS. A whole
-`bash .ci/run` took 29.6 minutes on 8 cores (178 CPU-minutes) on a clean clone at commit 9237b9c;
-the column's six runs took 56 of its 178 minutes of run time, eight runs at a time (design notes,
-CI time). The same circuits took 40.5 minutes (244 CPU-minutes) in the clean-clone run at commit
-904643e, so the 30-minute aim holds only on a quiet machine.
+`bash .ci/run` took 30.0 minutes on 8 cores (182 CPU-minutes) on a clean clone at commit fe19dd3;
+the column's six runs took 69 of its 182 minutes of run time, 11 to 12 minutes each, eight runs
+at a time (design notes, CI time and Bias lines at wake).
 
-The datasheet, doc/datasheet.rst, covers the channel, from the clean-clone run at commit 9237b9c
-and the datasheet runs and threshold sweep that it names; the column is not in it yet. It gives every figure as minimum, typical and maximum over the
+The datasheet, doc/datasheet.rst, covers the channel and the column's wake and supply current,
+from the clean-clone run at commit fe19dd3 and the datasheet runs and threshold sweep that it
+names. It gives every figure as minimum, typical and maximum over the
 corners with its conditions and source: latency, gain, levels, wake, thresholds, supply current
 awake and asleep, noise, local range, a change of the whole scene and area, with the main curves.
 
@@ -214,8 +220,8 @@ doc/design_notes.rst gives the matching and each DRC, LVS and extraction failure
 - The channel reports light that changes against the replica's. When pixel and replica see the
   same +-20% step (the whole scene changes), the level loops take it up within microseconds, and
   no event comes out: `make global` on the extracted core gave none at any of the five corners at
-  10 pA or 1 nA, with diff within 2.82 mV of vref, pedestal included (ff_hot, `make datasheet-runs`
-  at commit 76c7fca).
+  10 pA or 1 nA, with diff within 2.16 mV of vref, pedestal included (tt, 10 pA, `make datasheet-runs`
+  at commit fe19dd3).
 - A pixel at 1/4 to 4 times the replica's light is covered by the local_range row. In runs on the
   schematic before the layout, 10 times also passed, while at 1/10 the function scenario failed
   at every corner because of the power-up, and a wake after sleep fired at ss_hot only
@@ -235,10 +241,15 @@ doc/design_notes.rst gives the matching and each DRC, LVS and extraction failure
   loops with 64 pixels on the lines. The lines carry 5 to 20 uA with the rest of the column at
   1/2 to 2 times the replica (column_loops, schematic level control).
 - The photoreceptors are not cut by en, so the channel draws their bias in sleep (two loop
-  amplifiers of 0.1 uA each and the ib_pr reference), and so does the line drivers' gate preset
-  (1.5 uA for the level control). After power-up, allow about five
-  photoreceptor time constants of the darkest pixel, Cm n UT / iph with Cm = 72 fF (about 50 us at
-  0.25 nA), before the first reset release.
+  amplifiers and two followers, pixel and replica, and the ib_pr and ib_sf references), and so
+  does the line drivers' gate preset (1.5 uA for the level control). The ib_diff and ib_cmp
+  references also flow through their diodes in sleep, which keeps a column's bias lines at their
+  voltage, and each differencer amplifier and comparator cuts its own branch instead. After
+  power-up, allow about five photoreceptor time constants of the darkest pixel, Cm n UT / iph with
+  Cm = 72 fF (about 50 us at 0.25 nA), before the first reset release.
+- Keep rst high for at least 1 us after en rises. At wake each comparator's gain stage dips for
+  about 0.6 us, and only hold keeps it off the outputs (design review row 50). crst does this in
+  the column.
 
 - The column's power-up count, POWERUP_CYCLES, must cover five photoreceptor time constants of
   the darkest pixel the column serves. With the default 5 ms the column started cleanly at 10 pA
