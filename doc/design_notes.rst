@@ -1598,6 +1598,9 @@ ada2783, no event came before the first step, both windows were met (four events
 from row 63 from 163 us on, 10 OFF from row 0), and row 0 then missed both windows while it
 was still settling: 3 failed windows, one lost request, 1,080 s. This is finding 24's failing
 case, and the power-up count closes it. It is a run at one corner, not a row.
+With the followers biased through sleep and the default solver (commit fe19dd3), the same run
+again gave no event before the first step and both windows met (four events, no lost request),
+in 440 s for 13,065 time points.
 
 Bias lines at wake
 ~~~~~~~~~~~~~~~~~~
