@@ -63,7 +63,8 @@ Vstim_col stim_col 0 {kcol*iph}
 * Looser tolerances than the channel's benches cut the time points of each handshake about
 * sevenfold. The events and handshake times of a 300 us slice at tt agree with the channel's
 * tolerances within 2%. The default sparse solver, not KLU: with KLU the solution jittered by tens
-* of uV on nodes of the differencer and comparators, and the run took four times the time points.
+* of uV on nodes of the differencer and comparators, and a 100 us slice at ss_hot took 3.6 times
+* the time points.
 .options reltol=1e-3 chgtol=1e-15
 .tran 0.29u {t_end} 0 0.29u
 .control

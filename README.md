@@ -171,7 +171,8 @@ swapped level OTA inputs by level_a1, a stuck round-robin pointer in the control
 logic_bench, and an open C1 unit in the layout by LVS. A whole
 `bash .ci/run` took 30.0 minutes on 8 cores (182 CPU-minutes) on a clean clone at commit fe19dd3;
 the column's six runs took 69 of its 182 minutes of run time, 11 to 12 minutes each, eight runs
-at a time (design notes, CI time and Bias lines at wake).
+at a time (design notes, CI time and Bias lines at wake). That is over the 100 CPU-minutes that a
+two-core machine allows, which stands in `signoff/pending` as ci_time.
 
 The datasheet, doc/datasheet.rst, covers the channel and the column's wake and supply current,
 from the clean-clone run at commit fe19dd3 and the datasheet runs and threshold sweep that it
