@@ -225,4 +225,5 @@ Using the channel
   and comparator cuts its own branch, so the lines are ready when ``crst`` releases the column.
   The photoreceptors' followers stay biased, which the column's current asleep includes.
 * Keep ``rst`` high for at least 1 us after ``en`` rises. At wake each comparator's gain stage
-  dips for about 0.6 us, and only ``hold`` keeps it off the outputs.
+  dips for about 0.6 us, and only ``hold`` keeps it off the outputs (seen in a deck of the
+  design review, not in a sign-off bench).
