@@ -1688,3 +1688,14 @@ The column's wake_settle (9.3 to 12.1 us) stays well above the channel's (1.4 to
 expect it comes from the level loops with 64 pixels on their lines, not from the bias lines. In an
 earlier short run the slowest output was a2 of the pixel at 1/4 of the replica. We did not look
 further into it.
+
+Wake after a long sleep
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The results table gave the stretch wake row (5 us) as met with no sleep length, but the wake bench
+sleeps 400 us. In sleep the level loops' OTAs have no tail and the held driver gates leak through
+their transmission gates (design review row 41). A scratch copy of the wake bench with 20 ms of
+sleep in place of 400 us, at ff_hot and 1 nA (signoff sim at commit ba5f891, schematic bias
+generator and level control, extracted core), gave wake_settle_us 7.34 and no event: the 20 us
+wake row holds, the stretch row fails. The README's table and design review row 41 now say so,
+and the fix stays pending as review_gate_leakage. The scratch deck is not kept in the project.

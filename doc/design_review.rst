@@ -447,7 +447,7 @@ same for every pixel of a column. The faults below are open.
      - In sleep, tie the OTA output to vpreset through a small switch, so both devices of the
        transmission gate are off with about 0.1 V across them. Check with an operating point in
        sleep at ff_hot with mismatch seeds.
-     - Open (pending, review_gate_leakage). The wake bench sleeps 400 us only.
+     - Open (pending, review_gate_leakage). The wake bench sleeps 400 us; after 20 ms at ff_hot the stretch wake row fails.
 
 Review of the column plan
 -------------------------

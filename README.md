@@ -114,7 +114,7 @@ the extracted core's node capacitances (benches/blocks.inc); the From column say
 | level_a2 (A2 output from its set point) | at most 30 mV | 2.97 mV | ff_cold | extracted core |
 | wake_settle (enable to A1, A2 within 30 mV, 1 nA) | at most 20 us | 2.43 us | ss_hot | extracted core |
 | wake_quiet (events after reset release) | 0 | 0 | every corner | extracted core |
-| wake_settle_fast (stretch) | at most 5 us | 2.43 us | ss_hot | extracted core |
+| wake_settle_fast (stretch) | at most 5 us | 2.43 us | ss_hot, after 400 us asleep; fails after a sleep of 20 ms at ff_hot | extracted core |
 | threshold_sigma (ON threshold, 30 samples) | at most 3% | 0.58% | tt | extracted core |
 | supply_current (awake at 1 nA, bench currents included) | at most 25 uA | 5.92 uA | tt | extracted core |
 | photoreceptor_phase_margin | at least 45 deg | 68.0 deg | ff_cold, 10 nA | blocks |
