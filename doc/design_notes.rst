@@ -1571,7 +1571,10 @@ stays under 30 minutes.
 With the column's bias lines held through sleep, the stand-in's 60 pixels of bias devices and the
 column decks on the default solver, the clean-clone run at commit fe19dd3 took 30.0 minutes
 (1,798 s wall, 182 CPU-minutes): the channel's rows 21.5 minutes, its faults 6.2 minutes, and
-each of the column's runs 10.9 to 11.9 minutes (69 minutes in all).
+each of the column's runs 10.9 to 11.9 minutes (69 minutes in all). The clean-clone run at commit
+efb7e65, which changes only documents and comments since fe19dd3, took 33.7 minutes (2,023 s wall, 230
+CPU-minutes): by run folder the column 91.5 minutes (14.7 to 16.0 a run), threshold 33.1, step
+26.8 and function 16.4.
 
 Failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -171,7 +171,9 @@ swapped level OTA inputs by level_a1, a stuck round-robin pointer in the control
 logic_bench, and an open C1 unit in the layout by LVS. A whole
 `bash .ci/run` took 30.0 minutes on 8 cores (182 CPU-minutes) on a clean clone at commit fe19dd3;
 the column's six runs took 69 of its 182 minutes of run time, 11 to 12 minutes each, eight runs
-at a time (design notes, CI time and Bias lines at wake). That is over the 100 CPU-minutes that a
+at a time (design notes, CI time and Bias lines at wake). The clean-clone run at commit efb7e65,
+with the same circuits and benches, took 33.7 minutes (230 CPU-minutes), each column run 14.7 to
+16.0 minutes. Both are over the 100 CPU-minutes that a
 two-core machine allows, which stands in `signoff/pending` as ci_time.
 
 The datasheet, doc/datasheet.rst, covers the channel and the column's wake and supply current,
